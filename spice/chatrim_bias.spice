@@ -18,7 +18,7 @@ xppc vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=1u
 * second-stage load reference, same finger as the load
 xpload vbpl vbpl vdd vdd sg13_lv_pmos w=10u l=1u
 
-* nmos cascode gate, long narrow diode sets vgs of the cascode plus 0.2 v
+* nmos cascode gate, the long diode sits 0.12 v above the cascode vgs so the mirror keeps its vds
 xpnc vbncs vbp vdd vdd sg13_lv_pmos w=7.5u l=0.5u
 xpncc vbnc vbpc vbncs vdd sg13_lv_pmos w=7.5u l=0.5u
 xnnc vbnc vbnc vss vss sg13_lv_nmos w=3u l=4u
