@@ -91,7 +91,7 @@ In trim mode the switch shorts inm to inp, opens the loop and joins out to the d
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/`, with inp driven through 1 kOhm with 1 ns edges, the 2 pF load drawn as a cap_cmim and the 10 uA reference from the bench. `benches/measure.py` reads what each deck writes and prints the figures. The trim and function benches run the logic by d_cosim with Icarus at a 50 kHz clock, start from a supply ramp with reset held, and drive the analog pins through transistor buffers on vdd. The bias block has no self-biased loop, so no start-up row applies, and the supply ramp of the function bench shows the power-up.
+Each bench is a plain ngspice deck under `benches/`, with inp driven through 1 kOhm with 1 ns edges, the 2 pF load drawn as a cap_cmim and the 10 uA reference from the bench. `benches/measure.py` reads what each deck writes and prints the figures. The trim and function benches run the logic by d_cosim with Icarus at a 50 kHz clock, start from a supply ramp with reset held, and drive the analog pins through transistor buffers on vdd. The bias block has no self-biased loop, so no start-up row applies, and the supply ramp of the function bench shows the power-up. The rppd units make thermal noise in .noise: one 3 kOhm unit run alone at typical gave 7.05 nV/rtHz, as 4kTR does.
 
 | Bench | Rows | Analysis |
 |---|---|---|
