@@ -195,11 +195,10 @@ def bench_function(folder, points, when, vdd):
     table = read_table(os.path.join(folder, "function"), TRIM_COLUMNS + ["v(inp)", "inm", "v(out)"])
     table["out"] = table["v(out)"]
     print(f"code = {trim_code(table, when, vdd)}")
-    offset = sample_at(table["time"], table["v(inp)"], when) - sample_at(table["time"], table["inm"], when)
-    print(f"offset_mv = {offset * 1e3:.4g}")
+    print(f"offset_mv = {pin_offset(table, when) * 1e3:.4g}")
     errors = []
-    for when, level in points:
-        out = sample_at(table["time"], table["out"], when)
+    for sample, level in points:
+        out = sample_at(table["time"], table["out"], sample)
         error = out - 4.0 * level
         print(f"out_{level * 1000:g}mv = {out:.5g}")
         errors.append(error)
@@ -283,12 +282,15 @@ def trim_code(table, when, vdd):
     return -magnitude if negative else magnitude
 
 
+def pin_offset(table, when):
+    """Input offset at the amplifier's own pins, v(inp) - v(inm)."""
+    return sample_at(table["time"], table["v(inp)"], when) - sample_at(table["time"], table["inm"], when)
+
+
 def bench_trim(folder, when, vdd):
     table = read_table(os.path.join(folder, "trim"), TRIM_COLUMNS + ["v(inp)", "inm"])
-    code = trim_code(table, when, vdd)
-    offset = sample_at(table["time"], table["v(inp)"], when) - sample_at(table["time"], table["inm"], when)
-    print(f"code = {code}")
-    emit("offset_mv", offset * 1e3)
+    print(f"code = {trim_code(table, when, vdd)}")
+    emit("offset_mv", pin_offset(table, when) * 1e3)
 
 
 def parse_points(text):
