@@ -158,6 +158,13 @@ def bench_openloop(folder, runs):
         ugfs.append(ugf)
     emit("dc_gain_db", worst(gains, min))
     emit("ugf_mhz", worst(ugfs, min) / 1e6)
+    names = [f"{margin}_{run}" for margin in FOLD_MARGINS for run in runs]
+    found = read_figures(os.path.join(folder, "run.log"), names)
+    for margin in FOLD_MARGINS:
+        emit(margin, worst([found[f"{margin}_{run}"] for run in runs], min))
+
+
+FOLD_MARGINS = ["fold_margin", "fold_top_margin"]
 
 
 def bench_loop(folder, runs):

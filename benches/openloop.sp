@@ -18,17 +18,27 @@ cservo fb 0 1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* saturation voltages from nets alone, so the margins survive extraction
+* each knee is the largest vdss of its devices over the corners, on the schematic
+let pair_knee = 0.17
+let cascode_knee = 0.15
+let fold_knee = 0.38
+let load_knee = 0.21
 * each label is also read as a value, 50mv being 0.05 v
 foreach level 50mv 125mv 200mv
   alterparam vin=$level
   reset
   op
   let n1 = v(xdut.xcore.n1)
-  let pair_margin = v(xdut.xcore.xstage1.tail) - v(xdut.xcore.n1) - @n.xdut.xcore.xstage1.xpinp.nsg13_lv_pmos[vdss]
-  let load_margin = v(vdd) - v(out) - @n.xdut.xcore.xstage2.xpload.nsg13_lv_pmos[vdss]
+  let pair_margin = v(xdut.xcore.tail) - v(xdut.cxb) - pair_knee
+  let fold_margin = v(xdut.xcore.n1) - v(xdut.cxb) - cascode_knee
+  let fold_top_margin = v(vdd) - v(xdut.xcore.n1) - fold_knee
+  let load_margin = v(vdd) - v(out) - load_knee
   echo "out_$level = $&v(out)"
   echo "n1_$level = $&n1"
   echo "pair_margin_$level = $&pair_margin"
+  echo "fold_margin_$level = $&fold_margin"
+  echo "fold_top_margin_$level = $&fold_top_margin"
   echo "load_margin_$level = $&load_margin"
   ac dec 20 10 10g
   let gain = v(out)/(v(inp) - v(xdut.inm))

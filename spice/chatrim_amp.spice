@@ -1,11 +1,11 @@
 .subckt chatrim_amp vdd vss ibias inp out trim_en code5 code4 code3 code2 code1 code0 det tap fb
-xbias vdd vss ibias vbp vbpc vbpl vbnc vbpd chatrim_bias
-xcore vdd vss inp inm out cxa cxb vbp vbpc vbnc vbpl chatrim_core
+xbias vdd vss ibias vbp vbpc vbpl vbpd vbpf vbpfc chatrim_bias
+xcore vdd vss inp inm out cxa cxb vbp vbpc vbpl vbpf vbpfc chatrim_core
 xtrimdac vdd vss vbpd trim_en code5 code4 code3 code2 code1 code0 cxa cxb chatrim_trimdac
 xswitch vdd vss trim_en inp inm fb out det chatrim_switch
 xdivider out tap vss chatrim_divider
 
-* estimated wire loads, dropped from the core once it is drawn
+* estimated wire loads between the blocks
 xwinp inp vss cparasitic c=15f
 xwinm inm vss cparasitic c=15f
 xwcxa cxa vss cparasitic c=10f

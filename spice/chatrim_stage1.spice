@@ -1,20 +1,29 @@
-.subckt chatrim_stage1 vdd vss inp inm n1 cxa cxb vbp vbpc vbnc
+.subckt chatrim_stage1 vdd vss inp inm n1 a tail cxa cxb vbp vbpc vbpf vbpfc
 * cascoded tail, 100 ua
-* w 150u l 0.5u: gm/id near 16 so the stack fits in 0.23 v at inp 0.2 v, 1.08 v, -40 c
+* w 150u l 0.5u: gm/id near 16 so the stack fits in 0.3 v at inp 0.2 v and 1.08 v
 xptail tmid vbp vdd vdd sg13_lv_pmos w=150u l=0.5u ng=20
 xptcas tail vbpc tmid vdd sg13_lv_pmos w=150u l=0.5u ng=20
 
-* input pair, bulks at vdd
-* l 3u: the pair's own gm/gds sets the first-stage gain, about 40 db at vsd 0.3 v
-* w 150u: gm near 650 us at 50 ua, sigma vt 0.1 mv; its 1.5 pf gate is cancelled by the divider mim
-xpinm a inm tail vdd sg13_lv_pmos w=150u l=3u ng=10
-xpinp n1 inp tail vdd sg13_lv_pmos w=150u l=3u ng=10
+* input pair, bulks at vdd, drains folded into the cascode sources
+* w 120u l 1u: gm near 720 us at 50 ua, sigma vt 0.2 mv
+xpinm cxa inm tail vdd sg13_lv_pmos w=120u l=1u ng=12
+xpinp cxb inp tail vdd sg13_lv_pmos w=120u l=1u ng=12
 
-* high-swing cascode mirror, cxb is the current-buffer node
-* w 80u l 2u: gm/id near 20, saturated at vds 0.12 v, offset share near 0.4 mv
-xnmira cxa a vss vss sg13_lv_nmos w=80u l=2u ng=8
-xnmirb cxb a vss vss sg13_lv_nmos w=80u l=2u ng=8
-* w 80u l 1u: the buffer, gm near 1 ms into cc; l 1u doubles the load resistance against l 0.5u
-xncasa a vbnc cxa vss sg13_lv_nmos w=80u l=1u ng=8
-xncasb n1 vbnc cxb vss sg13_lv_nmos w=80u l=1u ng=8
+* fold sources, i0 equal to the tail current so the n1 cascode never cuts off in slewing
+* w 192u l 2u: gm/id near 10, adds about 1.4 x the pair's own offset and noise
+xpfa fmida vbpf vdd vdd sg13_lv_pmos w=192u l=2u ng=16
+xpfb fmidb vbpf vdd vdd sg13_lv_pmos w=192u l=2u ng=16
+* w 80u l 0.5u: knee under 0.18 v, short to keep n1 light
+xpfca a vbpfc fmida vdd sg13_lv_pmos w=80u l=0.5u ng=8
+xpfcb n1 vbpfc fmidb vdd sg13_lv_pmos w=80u l=0.5u ng=8
+
+* cascode mirror, cxb is the current-buffer node
+* the bottom gates hang on the diode cxa, not on a: the kit's long nmos threshold is too low
+* for a wide-swing mirror, whose a-side cascode sat in triode and left 5 to 14 mv of offset
+* w 192u l 2u: gm/id near 15 at 150 ua, 384 um2 keeps its share of the offset near 0.5 mv
+xnmira cxa cxa vss vss sg13_lv_nmos w=192u l=2u ng=16
+xnmirb cxb cxa vss vss sg13_lv_nmos w=192u l=2u ng=16
+* w 200u l 1.5u: knee under 0.15 v so n1 clears it at fs_hot, gm/gds near 24
+xncasa a a cxa vss sg13_lv_nmos w=200u l=1.5u ng=20
+xncasb n1 a cxb vss sg13_lv_nmos w=200u l=1.5u ng=20
 .ends

@@ -16,8 +16,8 @@ xpi1 bit1_b code1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xni0 bit0_b code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpi0 bit0_b code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* current sources, one atom is 0.19 ua and one lsb is two atoms
-* w 1u l 4u: moderate inversion at 0.19 ua, atom mismatch near 1 % of its current
+* current sources, one atom is 0.27 ua and one lsb is two atoms
+* w 1u l 4u: moderate inversion at 0.27 ua, atom mismatch near 1 % of its current
 xpu4 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u m=32
 xpu3 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u m=16
 xpu2 unit2 vbpd vdd vdd sg13_lv_pmos w=1u l=4u m=8

@@ -87,16 +87,33 @@ def test_gain_that_never_crosses_fails():
         measure.openloop(freq, 1000.0 / (1 + 1j * freq / 50e3))
 
 
+def write_margins(folder, margins):
+    lines = [f"{name}_{run} = {value}" for (name, run), value in margins.items()]
+    (folder / "run.log").write_text("\n".join(["openloop run"] + lines) + "\n")
+
+
 def test_openloop_bench_takes_the_worst_run(tmp_path, capsys):
     freq = frequencies()
     for run, (gain, pole) in {"a": (2000.0, 50e3), "b": (1000.0, 40e3)}.items():
         write_table(tmp_path / f"openloop_{run}", {"frequency": freq, "gain": gain / (1 + 1j * freq / pole)})
+    write_margins(tmp_path, {("fold_margin", "a"): 0.12, ("fold_margin", "b"): -0.03,
+                             ("fold_top_margin", "a"): 0.04, ("fold_top_margin", "b"): 0.2})
     measure.bench_openloop(str(tmp_path), ["a", "b"])
     measure.bench_openloop(str(tmp_path), ["b", "a"])
     out = capsys.readouterr().out.splitlines()
     assert out.count("dc_gain_db = 60") == 2
     ugf = [float(line.split("=")[1]) for line in out if line.startswith("ugf_mhz =")]
     assert ugf == [pytest.approx(40.0, rel=0.01)] * 2
+    assert out.count("fold_margin = -0.03") == 2
+    assert out.count("fold_top_margin = 0.04") == 2
+
+
+def test_openloop_bench_without_a_margin_fails(tmp_path):
+    freq = frequencies()
+    write_table(tmp_path / "openloop_a", {"frequency": freq, "gain": 1000.0 / (1 + 1j * freq / 50e3)})
+    write_margins(tmp_path, {("fold_margin", "a"): 0.12})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_openloop(str(tmp_path), ["a"])
 
 
 # loop
