@@ -1,5 +1,4 @@
 chatrim whole function: power-up, trim search, then gain of 4 at three inputs
-.include $ROOT/spice/chatrim_core.spice
 .include $ROOT/spice/chatrim_amp.spice
 .include $ROOT/spice/chatrim.spice
 .include $ROOT/benches/lib/trim_logic.spice

@@ -1,5 +1,4 @@
 chatrim supply current in mission mode, bias reference included
-.include $ROOT/spice/chatrim_core.spice
 .include $ROOT/spice/chatrim_amp.spice
 .include $ROOT/spice/chatrim.spice
 

@@ -1,5 +1,4 @@
 chatrim loop gain with the divider closed, Tian injection between tap and fb
-.include $ROOT/spice/chatrim_core.spice
 .include $ROOT/spice/chatrim_amp.spice
 .param vin=0.125
 

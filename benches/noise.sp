@@ -1,5 +1,4 @@
 chatrim input-referred noise, closed loop, estimate from .noise on the schematic
-.include $ROOT/spice/chatrim_core.spice
 .include $ROOT/spice/chatrim_amp.spice
 .include $ROOT/spice/chatrim.spice
 

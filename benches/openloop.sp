@@ -1,5 +1,4 @@
 chatrim open-loop gain and unity-gain frequency
-.include $ROOT/spice/chatrim_core.spice
 .include $ROOT/spice/chatrim_amp.spice
 .param vin=0.125
 
@@ -22,7 +21,7 @@ option numdgt=7
 * each knee is the largest vdss of its devices over the corners, on the schematic
 let pair_knee = 0.17
 let cascode_knee = 0.15
-let fold_knee = 0.38
+let fold_knee = 0.36
 let load_knee = 0.21
 * each label is also read as a value, 50mv being 0.05 v
 foreach level 50mv 125mv 200mv

@@ -1,5 +1,4 @@
 chatrim pre-trim offset and trim range at the pins, mission mode, closed loop at 0.125 V
-.include $ROOT/spice/chatrim_core.spice
 .include $ROOT/spice/chatrim_amp.spice
 .include $ROOT/spice/chatrim.spice
 .param sign=0 magnitude=0

@@ -1,5 +1,4 @@
 chatrim supply rejection at 1 MHz, closed loop in mission mode
-.include $ROOT/spice/chatrim_core.spice
 .include $ROOT/spice/chatrim_amp.spice
 .include $ROOT/spice/chatrim.spice
 

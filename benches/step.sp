@@ -1,5 +1,4 @@
 chatrim closed-loop 0.3 V to 0.7 V output step and back, into 2 pF
-.include $ROOT/spice/chatrim_core.spice
 .include $ROOT/spice/chatrim_amp.spice
 .include $ROOT/spice/chatrim.spice
 

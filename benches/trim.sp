@@ -1,5 +1,4 @@
 chatrim trim search with the logic in the loop, then the offset in mission mode
-.include $ROOT/spice/chatrim_core.spice
 .include $ROOT/spice/chatrim_amp.spice
 .include $ROOT/spice/chatrim.spice
 .include $ROOT/benches/lib/trim_logic.spice

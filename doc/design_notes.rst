@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures come from ``signoff sim signoff/chatrim.toml BENCH --corner CORNER`` on the schematic, or from the sizing scans of the same netlists run by hand with ngspice, as each entry says.
+Each entry is a failure met while the circuit was built, with its cause and the fix. Figures come from ``signoff sim signoff/chatrim.toml BENCH --corner CORNER`` on the schematic, or from operating-point decks made from the same netlists and run by hand with ngspice, as each entry says. The entries of the first circuit (a PMOS pair into a cascoded NMOS mirror, unfolded) come first, and those of the folded first stage follow.
 
 First-stage load crushed
 ------------------------
@@ -49,3 +49,79 @@ ngspice traps
 -------------
 
 A parameter named ``ln`` is read as the logarithm inside the kit's model expressions and stops ngspice with an expression error, so sizing parameters use whole names. ``wrdata openloop_$level.txt`` is read as the variable ``level.txt``, so the bench files carry no extension. wrdata writes a complex vector under its name twice, and the measurement script names the two columns ``.re`` and ``.im``. ``meas`` does not run on a noise plot, so the noise bench writes the spectrum and the script interpolates it.
+
+Folded first stage
+------------------
+
+The pair now feeds the sources of the NMOS cascodes (cxa, cxb), two cascoded PMOS sources put I0 = 100 uA into a and n1, and the bottom NMOS pair is the mirror. The sizings tried are listed below with the figures that decided each one, from the openloop bench at the eight corners of the configuration (worst of inp 0.05, 0.125 and 0.2 V) and from operating-point decks of the same netlist at the worst input.
+
+======= ================================================================= ========== ========== =====================================================
+attempt change from the previous one                                       gain tt    worst gain what decided it
+======= ================================================================= ========== ========== =====================================================
+1       plan sizes: wide-swing mirror (bottom gates on a, cascode gate     54.3 dB               cxa and cxb at 0.11 V, the bottom pair in triode
+        vbnc from a long diode), second stage 30/0.25 um
+2       vbnc raised from 0.42 to 0.58 V                                    63.6 dB    48.5 dB    fs_hot at inp 0.2 V: n1 0.37 V, cxb 0.28 V, the n1-side
+                                                                                      fs_hot     cascode at 83 mV and in triode (the case of F2)
+3       second stage 24/0.18 um, cascodes 120/1 um, fold 192/2 um          62.6 dB    53.0 dB    n1 still 10 mV under the cascode knee at fs_hot
+                                                                                      fs_hot
+4       second stage 20/0.13 um, the highest threshold in the kit          62.5 dB    60.1 dB    gain met, but the a-side cascode of the wide-swing
+                                                                                      sf_hot     mirror sits at 45 mV vds at tt, see below
+5       cascode mirror (bottom gates on the diode cxa, cascode gates on a)  62.6 dB    59.9 dB    systematic offset 0.2 mV at every corner, gain short
+                                                                                      ss_hot     by 0.1 dB at the hot corners at out 0.2 V
+6       cascodes 160/1.5 um, pair 120/1 um, fold reference set to 100 uA   65.8 dB    63.1 dB    fold cascode in triode at ss_hot with out 0.2 V
+                                                                                      sf_hot     (vds 0.15 V, knee 0.18 V), supply 0.87 mA
+7       second stage 240 uA (load 288 um), driver 30 um, cascodes 200 um,  65.4 dB    62.9 dB    adopted, every project margin 50 mV or more at the
+        bottom pair 240 um, fold cascodes 120 um, fold cascode gate moved             fs_hot     nine corners and the four crossings
+======= ================================================================= ========== ========== =====================================================
+
+The design goal of 66 dB at every corner is missed by about 3 dB at the hot corners, where the limit of 60 dB is met. The loss is at out 0.2 V, where the second-stage device has 0.2 V across it and sits at its knee: at tt its gds is 450 uS there against 220 uS at out 0.5 V, which costs 4 dB. A wider device would lower its knee but also n1, and n1 already lies within 55 to 80 mV of the floor at the fast hot corners and of the fold ceiling at ss_cold.
+
+The wide-swing mirror of the plan is refuted
+--------------------------------------------
+
+The plan gates the bottom pair from a, with the cascodes on a fixed bias, so that cx can sit at the bottom pair's knee. That needs the bottom pair's gate-source voltage to exceed its own knee plus the a-side cascode's knee. The kit's NMOS at L = 2 um has a threshold near 0.25 V, so the bottom pair at gm/ID 15 has 0.29 V of gate-source voltage and 0.145 V of knee, and the a-side cascode was left with 45 mV at tt (attempt 4). The mirror then ran with 0.24 V on cxa against 0.28 V on cxb, and the openloop bench read a systematic input offset of 5 mV at tt and 14 mV at fs_hot with inp 0.2 V, a third of the trim range and strongly dependent on temperature. The mirror is now a plain cascode mirror: the bottom gates hang on the diode cxa and the cascode gates on a, so cxa equals cxb at every corner, and the systematic offset fell to 0.1 to 0.2 mV. The price is the floor of n1, which rises by the bottom pair's threshold (cxb near 0.29 V at tt instead of 0.2 V). The second stage at L = 0.13 um, where the kit's threshold peaks, lifts n1 enough to clear it (attempt 4 onwards). The plan's intent, a first stage whose gain is the cascoded resistance at n1, is kept.
+
+Load gate kicked by the output step
+-----------------------------------
+
+With the divider balanced, the tt step still showed a tail of +0.3 mV at 50 ns that decayed with a time constant of about 25 ns. A transient of the bias nodes during the step showed vbpl, the gate line of the second-stage load, rising by 10.6 mV and recovering with that time constant: the 0.4 V output step couples through the load's gate-drain capacitance into a 2.7 pF gate line held by a 10 uA diode. The load reference now carries 30 uA (three times the current for the same load ratio), which moves the recovery under 10 ns, and the tail at 50 ns fell to 0.05 mV.
+
+Divider balance
+---------------
+
+The divider is eight 2 kOhm units, six above the tap and two below, so R1 is 12 kOhm against the first circuit's 18 kOhm. Cf was set by the closed-loop ratio v(tap)/v(out) from an AC run at ff_cold: with a 14 um square MIM the ratio fell to 0.2488 at 10 MHz, with 16 um it rose to 0.2525, and 15 um (0.34 pF) keeps it within 0.3 % of 0.25 to 10 MHz. R1 Cf is then 4 ns. Cf does lend the loop phase (74 deg at ff_cold with 15 um against 68 deg with 12 um), but it is sized for balance, and a smaller Cf only trades phase margin for a faster tap pole that the step does not need.
+
+Step at the worst corner
+------------------------
+
+The slowest step is at ss_hot (60 ns, against 30 to 50 ns elsewhere). Its error shrinks by a factor of 3.5 every 10 ns from 30 ns to the end, which is a single exponential of 7.9 ns. The loop bench gives a crossover of 21 MHz at ss_hot, and 1/(2 pi 21 MHz) is 7.6 ns, so the last part of the settling is the amplifier's own loop. The divider's time constant R1 Cf is 4 ns, and no tail of that size or of the divider's imbalance is visible at the 0.1 mV level.
+
+Systematic offset over temperature
+----------------------------------
+
+With no mismatch at tt the search finds code -0 (sign 1, magnitude 0) at 27 C, and the offset at the pins with that code held is -0.08 mV at -40 C, -0.21 mV at 27 C and -0.38 mV at 85 C (about -2.3 uV/C). The same deck at code +0 gives +0.46, +0.44 and +0.36 mV. Half the difference of the two is the half LSB, which grows from 0.27 to 0.37 mV because the DAC current is fixed while gm1 falls with temperature. Half the sum is the amplifier's own systematic offset, +0.19, +0.11 and -0.01 mV. It comes from the cascode mirror's two sides seeing different drain voltages (a near 0.57 V against n1 near 0.54 V at tt), which the cascodes reduce by their gain of about 24. Both terms stay under 0.2 mV of drift from 27 C. A part trimmed with a large code drifts more, by the code's share of the same gm1 change, and this is left to the datasheet's drift figure.
+
+Trim range after the fold
+-------------------------
+
+The wider pair raised gm1 to about 720 uS, and the 3.75 uA DAC reference gave 13.8 mV of range at tt and 10.5 mV at ss_cold. The reference is now 5.4 uA, which gives about 20 mV at tt and 12.7 to 14 mV over the ss_cold samples.
+
+Extracted core against the schematic
+------------------------------------
+
+``signoff extract signoff/chatrim.toml chatrim_core`` gives 881 fF of wiring capacitance in all. The nets that matter carry the following, against the schematic's estimates (the core's own 10 fF on n1 is dropped once it is drawn, and the estimates between the blocks in chatrim_amp stay):
+
+======= ============ ======================================================
+net     extracted    largest parts
+======= ============ ======================================================
+n1      45 fF        13 fF to a, 8 fF to fmidb, 8 fF to cxb
+cxb     102 fF       33 fF to cxa (the two trunks run side by side), 16 fF to vss
+cxa     238 fF       159 fF to vss along the bottom pair's diode wiring
+a       146 fF       74 fF to vss, 25 fF to cxa
+out     51 fF        20 fF to vdd, 13 fF to vbpl
+tail    58 fF        15 fF to vdd, 12 fF to tmid
+======= ============ ======================================================
+
+n1 carries 4.5 times the old estimate, but it is small against the second-stage gate and the cascode drains, and cxa and a carry 5 % of the bottom pair's 5 pF of gate. Against ``signoff sim ... --schematic`` on the same tree, the extracted core lowers the UGF by 1.6 % (67.5 to 66.4 MHz at ss_hot), the phase margin by 0.7 deg (72.7 to 72.0 deg at ff_cold) and the ss_hot settling moves from 58.5 to 57.9 ns. The DC rows do not move, since the extraction adds capacitance only.
+
+The pre-trim sigma read 0.72 mV on the schematic and 1.13 mV on the extracted core over the 20 samples at tt. The extracted netlist has one device a finger, so its samples draw other numbers. Over 80 samples at tt the two give 0.99 and 1.02 mV, so the difference is the scatter of a 20-sample sigma (about 16 %), not the layout.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, and again later from the plan and the specification alone. Each finding below names its failing case, the fix taken, and the bench or run that now covers it. Figures are from ``signoff run signoff/chatrim.toml`` on the schematic, at the corners named. Parts that are not built yet are on the pending list.
+The plan was reviewed before any circuit was built, again later from the plan and the specification alone, and a third time on the first complete circuit and the revised plan for the folded first stage. Each finding below names its failing case, the fix taken, and the bench or run that now covers it. Figures are from ``signoff run signoff/chatrim.toml`` with the core extracted from its layout, at the corners named, unless a cell says otherwise. Parts that are not built yet are on the pending list.
 
 First review
 ------------
@@ -38,18 +38,18 @@ First review
    * - R5
      - A long second-stage device at the load's density puts C1 at 1 to 3 pF and the UGF near 41 to 45 MHz at ss_hot.
      - high
-     - The equal-density rule is dropped. The second-stage device is 150 um by 1.25 um, longer than the planned 0.3 to 0.5 um because the shorter device misses dc_gain (design notes, Second pole against gain).
-     - openloop bench at every corner: ugf 54.1 MHz at fs_hot, 55.2 MHz at ss_hot. It prints n1 and the pair's saturation margin at inp 0.05 V, held by the project row pair_margin.
+     - The equal-density rule is dropped. With the folded first stage the second-stage device is 30 um by 0.13 um, and the first circuit's long device (150 um by 1.25 um) is gone (L1).
+     - openloop bench at every corner: ugf 66.4 MHz at ss_hot, 67.2 MHz at fs_hot. It prints n1, and the project rows pair_margin, fold_margin and fold_top_margin hold the headroom around it.
    * - R6
      - With only the load cascoded, a 0.5 um pair and a 20 dB second stage give 52 to 57 dB.
      - high
-     - The pair is 150 um by 3 um, and the divider MIM is retuned to 0.86 pF for its 2.5 pF gate.
-     - openloop (dc_gain) and loop (phase_margin) at every corner. dc_gain misses at sf_hot, ss_hot and fs_hot and phase_margin at tt and ff_cold, both pending.
+     - The first circuit lengthened the pair to 3 um. The folded first stage now takes its gain from the cascoded resistance at n1 (L1), and the pair is 120 um by 1 um.
+     - openloop (dc_gain) and loop (phase_margin) at every corner: 62.4 dB at ff_hot and 72.0 deg at ff_cold, both met.
    * - R7
      - gm/ID rises in the cold while the DAC current does not, so a 16 mV range falls to about 12 mV.
      - medium
-     - Full scale is set to 18 mV at tt (DAC reference 3.75 uA).
-     - pretrim at four corners with 20 samples: smallest range 13.2 mV at ss_cold, trim_range_sigmas at most 0.034.
+     - Full scale is set to about 20 mV at tt (DAC reference 5.4 uA), recomputed for the folded stage's gm1 (F3).
+     - pretrim at four corners with 20 samples: smallest range 13.5 mV at ss_cold, trim_range_sigmas at most 0.082.
    * - R8
      - The tap and inm sit inside chatrim, so no deck can open the loop.
      - medium
@@ -64,12 +64,12 @@ First review
      - The noise budget left out the mirror.
      - low
      - The sum and its cost are stated in the plan.
-     - noise bench, stretch row: 15.2 nV/rtHz at tt.
+     - noise bench, stretch row: 17.5 nV/rtHz at tt, with the fold sources and the bottom mirror added to the pair.
    * - R11
      - A cascoded second-stage load has 0.28 V for two devices at out 0.8 V and 1.08 V.
      - medium
-     - The load is one 300 um by 1 um device.
-     - function bench at every corner (inp 0.2 V). openloop prints the load margin at out 0.8 V, held by the project row load_margin (at least 0.08 V at every corner).
+     - The load is one 288 um by 1 um device.
+     - function bench at every corner (inp 0.2 V). The project row load_margin holds vdd less out less 0.21 V at out 0.8 V: at least 0.071 V at every corner.
 
 Second review
 -------------
@@ -92,9 +92,67 @@ Second review
      - The gain is needed across the output range, but a single operating point reads it only at out = 0.5 V.
      - high
      - openloop and loop run at inp 0.05, 0.125 and 0.2 V in one deck and report the worst gain, unity-gain frequency and phase margin.
-     - openloop and loop at every corner. The case holds: the lowest gain is always at out 0.2 V (62.3 dB at tt against 67.0 dB at 0.5 V).
+     - openloop and loop at every corner. The case holds on the folded stage too: the lowest gain is at out 0.2 V (65.4 dB at tt against 68.9 dB at out 0.5 V).
    * - S3
      - With the NMOS slow and the PMOS fast, the n1 window closes at inp 0.05 V and the pair leaves saturation.
      - high
      - The configuration adds sf and fs corners at 1.08 V, -40 and 85 C, so every all-corner row runs there too.
-     - pair_margin row: 0.055 V at sf_hot, the lowest corner. The case holds for the gain, 55.3 dB at sf_hot, and dc_gain is pending.
+     - pair_margin row: 0.089 V at sf_cold, the lowest corner. The folded stage met dc_gain there (63.0 dB at sf_hot).
+
+Review of the first circuit and of the folded stage
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The first stage's gain rested on the pair's own output resistance, and the long second-stage device that bought the rest loaded n1: dc_gain 55.3 dB at sf_hot and phase_margin 55.2 deg at ff_cold.
+     - high
+     - The pair is folded into a cascoded NMOS mirror, and the second-stage device is 30 um by 0.13 um.
+     - openloop and loop at nine corners and three inputs: dc_gain at least 62.4 dB (ff_hot), phase_margin at least 72.0 deg (ff_cold).
+   * - L2
+     - The divider's 15.5 ns pole, not the amplifier, set the settling: 101 ns at tt and 134 ns at ss_hot.
+     - high
+     - Eight 2 kOhm units (R1 12 kOhm), Cf 0.34 pF set for a flat tap/out ratio, R1 Cf 4 ns. The load reference current was tripled to remove a 25 ns tail from the load gate (design notes, Load gate kicked by the output step).
+     - step at every corner: at most 57.9 ns (ss_hot). The design note Step at the worst corner shows a single 7.9 ns exponential, the loop's own crossover.
+   * - L3
+     - pair_margin and load_margin read device operating points, which the extracted core renames.
+     - medium
+     - Each headroom row is now a voltage between nets labelled in the core's top cell (tail, n1, cxb, out, vdd) less the largest saturation voltage of its devices over the corners.
+     - openloop on the extracted core: pair_margin, fold_margin, fold_top_margin and load_margin, all at least 0.057 V.
+   * - L4
+     - The crossings of the ranges had not been run.
+     - medium
+     - ``make crossings`` runs six benches at ss 1.32 V -40 C, ff 1.08 V 85 C, ss with bcs passives and ff with wcs passives. ff at 1.08 V and 85 C missed fold_margin (0.042 V) and is now the corner ff_hot, after the bottom pair and the fold cascodes were widened.
+     - doc/crossings.rst; the corner ff_hot of signoff/chatrim.toml.
+   * - L5
+     - The output error over mismatch, with the divider's own mismatch outside the trim loop, is never measured.
+     - medium
+     - Left to the model's gain-error term and the datasheet, which are not built yet.
+     - pending (model, datasheet).
+   * - L6
+     - A part trimmed at 27 C drifts: -0.54 mV at 85 C with no mismatch in the first circuit.
+     - medium
+     - The cascode mirror keeps cxa equal to cxb, and the systematic offset is now 0.19, 0.11 and -0.01 mV at -40, 27 and 85 C. The half LSB still grows with temperature because gm1 falls while the DAC current does not.
+     - design note Systematic offset over temperature (-0.08, -0.21 and -0.38 mV at the pins with the 27 C code); the datasheet's drift figure is pending.
+   * - F1
+     - The bottom NMOS pair at gm/ID 10 has no saturation margin with cx near 0.2 V.
+     - high
+     - The bottom pair is 240 um by 2 um at gm/ID near 16. With the cascode mirror its drain sits at its own gate voltage, 0.05 V or more above its knee at every corner.
+     - openloop dc_gain at every corner; the operating points in the design notes.
+   * - F2
+     - At the fast hot corners n1 falls toward the n1-side cascode's knee.
+     - high
+     - The second-stage device is 0.13 um long, where the kit's threshold peaks, and the cascodes are 200 um wide. The project row fold_margin holds n1 above cxb plus the cascode's knee, and fold_top_margin holds it under the fold ceiling.
+     - fold_margin: 0.057 V at ff_hot and 0.069 V at fs_hot; fold_top_margin: 0.079 V at ss_cold.
+   * - F3
+     - A 9 uA full scale gives 13.8 mV at tt and 10.6 mV at ss_cold.
+     - medium
+     - The DAC reference is 5.4 uA for the folded stage's gm1 of about 720 uS.
+     - pretrim: trim_range_pos 13.6 mV and trim_range_neg -13.5 mV at ss_cold.

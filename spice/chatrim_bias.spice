@@ -26,10 +26,10 @@ xpdac vbpd vbpd vdd vdd sg13_lv_pmos w=1u l=4u m=20
 * fold reference, a tenth of a fold source and its cascode
 xnfold vbpf ibias vss vss sg13_lv_nmos w=4.2u l=2u
 xpfref pfmid vbpf vdd vdd sg13_lv_pmos w=19.2u l=2u
-xpfcas vbpf vbpfc pfmid vdd sg13_lv_pmos w=8u l=0.5u
+xpfcas vbpf vbpfc pfmid vdd sg13_lv_pmos w=12u l=0.5u
 
 * fold cascode gate
-* w 2.5u l 2u: leaves the fold source 70 mv above its knee and the rest to its cascode
+* w 3u l 2u: splits the fold stack so source and cascode each keep 60 mv above their knees
 xnfc vbpfc ibias vss vss sg13_lv_nmos w=5u l=2u
-xpfc vbpfc vbpfc vdd vdd sg13_lv_pmos w=2.5u l=2u
+xpfc vbpfc vbpfc vdd vdd sg13_lv_pmos w=3u l=2u
 .ends

@@ -13,16 +13,16 @@ xpinp cxb inp tail vdd sg13_lv_pmos w=120u l=1u ng=12
 * w 192u l 2u: gm/id near 10, adds about 1.4 x the pair's own offset and noise
 xpfa fmida vbpf vdd vdd sg13_lv_pmos w=192u l=2u ng=16
 xpfb fmidb vbpf vdd vdd sg13_lv_pmos w=192u l=2u ng=16
-* w 80u l 0.5u: knee under 0.18 v, short to keep n1 light
-xpfca a vbpfc fmida vdd sg13_lv_pmos w=80u l=0.5u ng=8
-xpfcb n1 vbpfc fmidb vdd sg13_lv_pmos w=80u l=0.5u ng=8
+* w 120u l 0.5u: knee under 0.17 v, short to keep n1 light
+xpfca a vbpfc fmida vdd sg13_lv_pmos w=120u l=0.5u ng=12
+xpfcb n1 vbpfc fmidb vdd sg13_lv_pmos w=120u l=0.5u ng=12
 
 * cascode mirror, cxb is the current-buffer node
 * the bottom gates hang on the diode cxa, not on a: the kit's long nmos threshold is too low
 * for a wide-swing mirror, whose a-side cascode sat in triode and left 5 to 14 mv of offset
-* w 192u l 2u: gm/id near 15 at 150 ua, 384 um2 keeps its share of the offset near 0.5 mv
-xnmira cxa cxa vss vss sg13_lv_nmos w=192u l=2u ng=16
-xnmirb cxb cxa vss vss sg13_lv_nmos w=192u l=2u ng=16
+* w 240u l 2u: gm/id near 16 at 150 ua, knee under 0.16 v, 480 um2 keeps its share of the offset near 0.5 mv
+xnmira cxa cxa vss vss sg13_lv_nmos w=240u l=2u ng=20
+xnmirb cxb cxa vss vss sg13_lv_nmos w=240u l=2u ng=20
 * w 200u l 1.5u: knee under 0.15 v so n1 clears it at fs_hot, gm/gds near 24
 xncasa a a cxa vss sg13_lv_nmos w=200u l=1.5u ng=20
 xncasb n1 a cxb vss sg13_lv_nmos w=200u l=1.5u ng=20

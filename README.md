@@ -1,13 +1,13 @@
 # chatrim
 
-chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG13G2 low-voltage devices at 1.2 V. It is closed in a non-inverting gain of 4 by an rppd divider and drives the 2 pF hold capacitor of a sampler, with inputs from 0.05 to 0.2 V and outputs from 0.2 to 0.8 V. The second stage is compensated by a current buffer: the 1.2 pF Miller capacitor returns into the source of the output-side load cascode, so no right-half-plane zero appears. A 6-bit sign-magnitude current DAC injects its correction into the same low-impedance cascode sources. Its code is found on the tester by a six-clock successive-approximation search in SystemVerilog and is then held in fuses.
+chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG13G2 low-voltage devices at 1.2 V. It is closed in a non-inverting gain of 4 by an rppd divider and drives the 2 pF hold capacitor of a sampler, with inputs from 0.05 to 0.2 V and outputs from 0.2 to 0.8 V. The first stage is a PMOS pair folded into a cascoded NMOS mirror, and the second stage is an NMOS common source. The second stage is compensated by a current buffer: the 1.2 pF Miller capacitor returns into the source of the output-side NMOS cascode, so no right-half-plane zero appears. A 6-bit sign-magnitude current DAC injects its correction into the same low-impedance cascode sources. Its code is found on the tester by a six-clock successive-approximation search in SystemVerilog and is then held in fuses.
 
 ```
- ibias 10 uA ──► bias ──► tail, cascode, load and DAC gate voltages
+ ibias 10 uA ──► bias ──► tail, fold, cascode, load and DAC gate voltages
                                                          │
                   ┌──────────────── core ──────────────┐ ┌┴──────────┐
- inp ──┬─────────►│ stage1  PMOS pair, cascoded NMOS   │◄┤ trimdac   │◄── code[5:0]
-       │   inm ──►│         mirror, buffer node cxb    │ │ 6-bit s-m │◄── trim_en
+ inp ──┬─────────►│ stage1  PMOS pair folded into a    │◄┤ trimdac   │◄── code[5:0]
+       │   inm ──►│   cascoded NMOS mirror, buffer cxb │ │ 6-bit s-m │◄── trim_en
        │    ▲     │ stage2  NMOS common source, Cc     │ └───────────┘
        │    │     └─────────────────┬──────────────────┘
        │    │                       └──────── out ──┬──────────► 2 pF load
@@ -21,55 +21,68 @@ chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG1
 
 ## Results
 
-Every figure below is from the schematic (transistors, estimated wire loads, no extracted layout), run as `signoff run signoff/chatrim.toml` on the tree of commit c7ce1ea. The configuration runs the four corners of the specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 C) and four skewed corners of its own (sf and fs at 1.08 V, -40 and 85 C). No figure comes from the model yet, and nothing is drawn.
+Every figure below comes from `signoff run signoff/chatrim.toml` on the tree of commit COMMIT, where the core (both stages and Cc) is extracted from its layout with its wiring capacitance and the other blocks are schematics with estimated wire loads. signoff labels such rows "on the schematic" because the benches also hold the schematic blocks. The configuration runs the four corners of the specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 C), a fast and hot corner at 1.08 V (ff_hot, kept from the crossings), and four skewed corners (sf and fs at 1.08 V, -40 and 85 C). No figure comes from the model yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| open-loop DC gain (worst of out 0.2, 0.5, 0.8 V) | at least 60 dB | 55.3 dB (62.3 dB at tt) | sf_hot, out 0.2 V | missed, pending |
-| open-loop unity-gain frequency | at least 50 MHz | 54.1 MHz (75.9 MHz at tt) | fs_hot | met |
-| loop phase margin, divider closed | at least 60 deg | 55.2 deg (59.6 deg at tt) | ff_cold | missed, pending |
-| 0.3 to 0.7 V step settled to 0.1 % | at most 150 ns | 133.9 ns (100.9 ns at tt) | ss_hot | met |
-| function, error against 4 x input after trim | at most 6 mV | 1.50 mV at tt, 2.52 mV worst | ss_hot | met |
-| offset after trim, 20 samples | within 0.6 mV | -0.28 to 0.27 mV | tt | met |
-| pre-trim offset sigma, 20 samples (reported) | none | 0.49 mV at tt, 0.53 mV worst | ff_cold | reported |
-| trim range, full positive code | at least 12 mV | 13.2 mV | ss_cold | met |
-| trim range, full negative code | at most -12 mV | -13.3 mV | ss_cold | met |
-| pre-trim sigma over the smaller range | at most 0.25 | 0.034 | ss_cold | met |
-| supply current, mission mode | at most 1.5 mA | 0.506 mA | tt | met |
-| pair saturation margin at inp 0.05 V (own row) | at least 0.05 V | 0.055 V | sf_hot | met |
-| load saturation margin at out 0.8 V (own row) | at least 0.05 V | 0.080 V | fs_hot | met |
-| input noise at 1 MHz (stretch, .noise estimate) | at most 12 nV/rtHz | 15.2 at tt, 17.6 worst | ss_hot | missed, printed only |
-| supply rejection at 1 MHz (stretch) | at least 40 dB | 34.0 dB at tt, 32.4 dB worst | sf_hot | missed, printed only |
-| model settling against the transistors | within 15 % | not built | | pending |
-| trim logic bench, reset test and flow | | not built | | pending |
+| Row | Limit | Worst | Where | Design goal | Status |
+|---|---|---|---|---|---|
+| open-loop DC gain (worst of out 0.2, 0.5, 0.8 V) | at least 60 dB | 62.4 dB (65.4 dB at tt) | ff_hot, out 0.2 V | 66 dB, missed at tt and at every hot corner | met |
+| open-loop unity-gain frequency | at least 50 MHz | 66.4 MHz (84.3 MHz at tt) | ss_hot | 55 MHz | met |
+| loop phase margin, divider closed | at least 60 deg | 72.0 deg (76.9 deg at tt) | ff_cold | 65 deg | met |
+| 0.3 to 0.7 V step settled to 0.1 % | at most 150 ns | 57.9 ns (42.1 ns at tt) | ss_hot | 110 ns | met |
+| function, error against 4 x input after trim | at most 6 mV | 1.58 mV at tt, 1.98 mV worst | ss_hot | | met |
+| offset after trim, 20 samples | within 0.6 mV | -0.30 to 0.29 mV | tt | 0.45 mV | met |
+| pre-trim offset sigma, 20 samples (reported) | none | 1.13 mV at tt, 1.21 mV worst | ff_cold | | reported |
+| trim range, full positive code | at least 12 mV | 13.6 mV | ss_cold | 13 mV | met |
+| trim range, full negative code | at most -12 mV | -13.5 mV | ss_cold | 13 mV | met |
+| pre-trim sigma over the smaller range | at most 0.25 | 0.082 | ss_cold | | met |
+| supply current, mission mode | at most 1.5 mA | 0.778 mA | tt | about 0.7 mA | met |
+| input pair headroom at inp 0.05 V (own row) | at least 0.05 V | 0.089 V | sf_cold | | met |
+| n1-side cascode headroom (own row) | at least 0.05 V | 0.057 V | ff_hot, inp 0.2 V | | met |
+| fold source and cascode headroom (own row) | at least 0.05 V | 0.079 V | ss_cold, inp 0.05 V | | met |
+| second-stage load headroom at out 0.8 V (own row) | at least 0.05 V | 0.071 V | ff_hot | | met |
+| input noise at 1 MHz (stretch, .noise estimate) | at most 12 nV/rtHz | 17.5 at tt, 20.4 worst | ss_hot | | missed, printed only |
+| supply rejection at 1 MHz (stretch) | at least 40 dB | 47.8 dB at tt, 46.0 dB worst | ss_hot | | met, printed only |
+| model settling against the transistors | within 15 % | not built | | | pending |
+| trim logic bench, reset test and flow | | not built | | | pending |
 
-`signoff/pending` lists every row and part that is not met or not built, with its reason, and CI prints it.
+The 20-sample sigma of the pre-trim offset scatters by about 16 %: 80 samples at tt gave 0.99 mV on the schematic and 1.02 mV with the core extracted. The gain goal is missed at out 0.2 V, where the second-stage device sits at its knee (doc/design_notes.rst, Folded first stage).
+
+The core configuration, `signoff run signoff/chatrim_core.toml`, draws the core, checks it with the kit's DRC deck (no errors) and LVS (match), and runs the locked core_ugf row on the extracted core with the other blocks loaded as schematics: 84.3 MHz at tt and 66.4 MHz at ss_hot, against 50 MHz. `signoff/pending` lists every row and part that is not met or not built, with its reason, and CI prints it.
 
 ## Set-up
 
-The project needs the machine's ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command `signoff`. signoff judges every row of the specification. Only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and gdstk, the Python in `PYTHON_EXE` with KLayout's module and gdstk (the layout script takes the kit's MIM PCell from it), and the sign-off command `signoff`. signoff judges every row of the specification, the layout's DRC and LVS, and the planted faults. Only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make main    # the whole circuit at tt with the trim logic: power-up, search, mission mode at 0.05, 0.125 and 0.2 V
-make test    # pytest, then signoff run on every configuration in signoff/
+make test    # the core's layout, pytest, the own rule check, then signoff run on every configuration in signoff/
 ```
 
-`make main` prints the trim code, the input offset at the pins in mission mode, and the output at each of the three inputs. `make test` builds the co-simulation image of the trim logic first (`make rtl`). `make sizing` regenerates the gm/ID tables in `sizing/tables`.
+`make main` prints the trim code, the input offset at the pins in mission mode, and the output at each of the three inputs. `make test` builds the co-simulation image of the trim logic (`make rtl`) and the core's GDS (`make layout`) first. `make kit-rules` measures LU.b and the wide-metal spacing rules on the drawn core, `make crossings` runs the short benches at the crossings of the ranges and rewrites doc/crossings.rst, and `make sizing` regenerates the gm/ID tables in `sizing/tables`.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| bias | spice/chatrim_bias.spice | 10 uA reference diode, NMOS copies, wide-swing tail reference, cascode gate diodes, load and DAC references |
-| input stage | spice/chatrim_stage1.spice | 100 uA cascoded PMOS tail, PMOS pair 150 um by 3 um with bulks at vdd, NMOS high-swing cascode mirror |
-| second stage | spice/chatrim_stage2.spice | NMOS common source 150 um by 1.25 um, one 300 um by 1 um PMOS load |
-| core | spice/chatrim_core.spice | both stages and the 1.2 pF Cc into cxb |
-| trim DAC | spice/chatrim_trimdac.spice | binary sources of 2 to 32 atoms (one LSB is two atoms of 0.19 uA), a one-atom half LSB in mission mode, NMOS steering |
+| bias | spice/chatrim_bias.spice | 10 uA reference diode, NMOS copies, wide-swing tail and fold references, cascode gate diodes, a 30 uA load reference and the DAC reference |
+| input stage | spice/chatrim_stage1.spice | 100 uA cascoded PMOS tail, PMOS pair 120 um by 1 um with bulks at vdd, 100 uA cascoded PMOS fold sources, NMOS cascode mirror (240 um by 2 um bottom pair, 200 um by 1.5 um cascodes) |
+| second stage | spice/chatrim_stage2.spice | NMOS common source 30 um by 0.13 um, one 288 um by 1 um PMOS load at 240 uA |
+| core | spice/chatrim_core.spice | both stages and the 1.2 pF Cc, top plate on out and bottom plate on cxb |
+| trim DAC | spice/chatrim_trimdac.spice | binary sources of 2 to 32 atoms (one LSB is two atoms of 0.27 uA), a one-atom half LSB in mission mode, NMOS steering |
 | switch | spice/chatrim_switch.spice | three transmission gates, the mode inverter, the detector park device and the inverter pair |
-| divider | spice/chatrim_divider.spice | eight 3 kOhm rppd units, six above the tap and two below, and a 0.86 pF MIM across the top leg |
-| amplifier | spice/chatrim_amp.spice | the blocks with estimated wire loads, tap and fb as ports |
+| divider | spice/chatrim_divider.spice | eight 2 kOhm rppd units, six above the tap and two below, and a 0.34 pF MIM across the top leg that balances the tap's load |
+| amplifier | spice/chatrim_amp.spice | the blocks with estimated wire loads between them, tap and fb as ports |
 | top | spice/chatrim.spice | chatrim_amp with fb tied to tap |
+| core layout | layout/chatrim_core.py | gdstk script that draws chatrim_core from the netlist's sizes |
 | trim logic | rtl/chatrim_trim.sv | search, code register, fuse multiplexer (see rtl/README.rst) |
+
+## Layout
+
+The core is drawn by `layout/chatrim_core.py`, which reads every width, length and finger count and the size of Cc from the three core netlists, draws the transistors and wiring with gdstk, and takes the MIM from the kit's PCell through KLayout's Python. It writes build/gds/chatrim_core.gds, 110.1 um by 92.4 um (10,167 um2). The input pair is an ABAB/BABA array over two rows, and the bottom mirror pair, the NMOS cascodes and the fold sources are ABBA/BAAB arrays about a common centre. Every row ends in dummies tied to its rail, p+ tie strips run between the NMOS rows, and a tie ring surrounds each n-well. Cc sits at the top right with its bottom plate on cxb. Every port is labelled on Metal3 at the cell's edge, and n1, a and tail carry labels for the benches' probes.
+
+![layout of chatrim_core](doc/chatrim_core_layout.png)
+
+`layout/kit_rules.py` measures two of the kit's rules on the GDS: LU.b (every point of N+ active outside an n-well within 20 um of a substrate tie) and the wide-metal spacing rules of Metal1 to Metal5 and TopMetal2. The core's worst LU.b distance is 13.8 um, and no spacing rule is violated. It is stricter than the kit's deck on both rules, which is why the planted layout fault (a tie strip left out, 28.1 um) is caught by it and not by the kit's DRC.
 
 ## Ports
 
@@ -91,11 +104,11 @@ In trim mode the switch shorts inm to inp, opens the loop and joins out to the d
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/`, with inp driven through 1 kOhm with 1 ns edges, the 2 pF load drawn as a cap_cmim and the 10 uA reference from the bench. `benches/measure.py` reads what each deck writes and prints the figures. The trim and function benches run the logic by d_cosim with Icarus at a 50 kHz clock, start from a supply ramp with reset held, and drive the analog pins through transistor buffers on vdd. The bias block has no self-biased loop, so no start-up row applies, and the supply ramp of the function bench shows the power-up. The rppd units make thermal noise in .noise: one 3 kOhm unit run alone at typical gave 7.05 nV/rtHz, as 4kTR does.
+Each bench is a plain ngspice deck under `benches/`, with inp driven through 1 kOhm with 1 ns edges, the 2 pF load drawn as a cap_cmim and the 10 uA reference from the bench. `benches/measure.py` reads what each deck writes and prints the figures. The trim and function benches run the logic by d_cosim with Icarus at a 50 kHz clock, start from a supply ramp with reset held, and drive the analog pins through transistor buffers on vdd. The bias block has no self-biased loop, so no start-up row applies, and the supply ramp of the function bench shows the power-up. The rppd units make thermal noise in .noise: one 3 kOhm unit run alone at typical gave 7.05 nV/rtHz, as 4kTR does. The headroom rows are voltages between labelled nets, so they hold on the extracted core: each subtracts the largest saturation voltage of its devices over the corners on the schematic (0.17 V for the pair, 0.15 V for the NMOS cascode, 0.36 V for the fold source and its cascode, 0.21 V for the load).
 
 | Bench | Rows | Analysis |
 |---|---|---|
-| openloop | dc_gain, ugf, pair_margin, load_margin | chatrim_amp, inductor servo from tap to fb, AC at inp 0.05, 0.125 and 0.2 V |
+| openloop | dc_gain, ugf, pair_margin, fold_margin, fold_top_margin, load_margin | chatrim_amp, inductor servo from tap to fb, AC at inp 0.05, 0.125 and 0.2 V |
 | loop | phase_margin | chatrim_amp, Tian injection between tap and fb at the same three inputs |
 | step | settling | closed-loop transient, 0.3 to 0.7 V and back |
 | idd | supply_current | transient in mission mode |
@@ -104,4 +117,4 @@ Each bench is a plain ngspice deck under `benches/`, with inp driven through 1 k
 | function | function_typ, function | transient with the logic, then the three mission inputs |
 | noise, psrr | stretch rows | .noise and AC in closed loop |
 
-Design failures met on the way, with their causes and fixes, are in doc/design_notes.rst, and the review findings with the run that covers each are in doc/design_review.rst.
+Design failures met on the way, with their causes and fixes, are in doc/design_notes.rst, the review findings with the run that covers each are in doc/design_review.rst, and the figures at the crossings of the ranges are in doc/crossings.rst.
