@@ -21,7 +21,7 @@ chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG1
 
 ## Results
 
-Every figure below comes from `signoff run signoff/chatrim.toml` on the tree of commit COMMIT, where the core (both stages and Cc) is extracted from its layout with its wiring capacitance and the other blocks are schematics with estimated wire loads. signoff labels such rows "on the schematic" because the benches also hold the schematic blocks. The configuration runs the four corners of the specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 C), a fast and hot corner at 1.08 V (ff_hot, kept from the crossings), and four skewed corners (sf and fs at 1.08 V, -40 and 85 C). No figure comes from the model yet.
+Every figure below comes from `signoff run signoff/chatrim.toml` on the tree of commit e7dd47d, where the core (both stages and Cc) is extracted from its layout with its wiring capacitance and the other blocks are schematics with estimated wire loads. signoff labels such rows "on the schematic" because the benches also hold the schematic blocks. The configuration runs the four corners of the specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 C), a fast and hot corner at 1.08 V (ff_hot, kept from the crossings), and four skewed corners (sf and fs at 1.08 V, -40 and 85 C). No figure comes from the model yet.
 
 | Row | Limit | Worst | Where | Design goal | Status |
 |---|---|---|---|---|---|
