@@ -70,11 +70,11 @@ attempt change from the previous one                                       gain 
                                                                                       ss_hot     by 0.1 dB at the hot corners at out 0.2 V
 6       cascodes 160/1.5 um, pair 120/1 um, fold reference set to 100 uA   65.8 dB    63.1 dB    fold cascode in triode at ss_hot with out 0.2 V
                                                                                       sf_hot     (vds 0.15 V, knee 0.18 V), supply 0.87 mA
-7       second stage 240 uA (load 288 um), driver 30 um, cascodes 200 um,  65.4 dB    62.9 dB    adopted, every project margin 50 mV or more at the
-        bottom pair 240 um, fold cascodes 120 um, fold cascode gate moved             fs_hot     nine corners and the four crossings
+7       second stage 240 uA (load 288 um), driver 30 um, cascodes 200 um,  65.4 dB    62.4 dB    adopted, every project margin 50 mV or more at the
+        bottom pair 240 um, fold cascodes 120 um, fold cascode gate moved             ff_hot     nine corners and the four crossings
 ======= ================================================================= ========== ========== =====================================================
 
-The design goal of 66 dB at every corner is missed by about 3 dB at the hot corners, where the limit of 60 dB is met. The loss is at out 0.2 V, where the second-stage device has 0.2 V across it and sits at its knee: at tt its gds is 450 uS there against 220 uS at out 0.5 V, which costs 4 dB. A wider device would lower its knee but also n1, and n1 already lies within 55 to 80 mV of the floor at the fast hot corners and of the fold ceiling at ss_cold.
+Attempt 7 is measured on the nine corners of the configuration, which include ff_hot from the crossings. A further try with 260 um by 2 um cascodes gave 0.8 dB more at the hot corners and 1.1 deg less phase margin at ff_cold, for 30 % more cascode area, and was not adopted. The design goal of 66 dB at every corner is missed by 0.6 dB at tt and by about 3 to 3.6 dB at the hot corners, where the limit of 60 dB is met. The loss is at out 0.2 V, where the second-stage device has 0.2 V across it and sits at its knee: at tt its gds is 450 uS there against 220 uS at out 0.5 V, which costs 4 dB. A wider device would lower its knee but also n1, and n1 already lies within 55 to 80 mV of the floor at the fast hot corners and of the fold ceiling at ss_cold.
 
 The wide-swing mirror of the plan is refuted
 --------------------------------------------
