@@ -74,7 +74,7 @@ attempt change from the previous one                                       gain 
         bottom pair 240 um, fold cascodes 120 um, fold cascode gate moved             ff_hot     nine corners and the four crossings
 ======= ================================================================= ========== ========== =====================================================
 
-Attempt 7 is measured on the nine corners of the configuration, which include ff_hot from the crossings. A further try with 260 um by 2 um cascodes gave 0.8 dB more at the hot corners and 1.1 deg less phase margin at ff_cold, for 30 % more cascode area, and was not adopted. The design goal of 66 dB at every corner is missed by 0.6 dB at tt and by about 3 to 3.6 dB at the hot corners, where the limit of 60 dB is met. The loss is at out 0.2 V, where the second-stage device has 0.2 V across it and sits at its knee: at tt its gds is 450 uS there against 220 uS at out 0.5 V, which costs 4 dB. A wider device would lower its knee but also n1, and n1 already lies within 55 to 80 mV of the floor at the fast hot corners and of the fold ceiling at ss_cold.
+Attempt 7 is measured on the nine corners of the configuration, which include ff_hot from the crossings. A further try with 260 um by 2 um cascodes gave 0.8 dB more at tt and at the hot corners and 1.9 deg less phase margin at ff_cold (schematic), for 73 % more cascode area, and was not adopted. The design goal of 66 dB at every corner is missed by 0.6 dB at tt and by about 3 to 3.6 dB at the hot corners, where the limit of 60 dB is met. The loss is at out 0.2 V, where the second-stage device has 0.2 V across it and sits at its knee: at tt its gds is 450 uS there against 220 uS at out 0.5 V, which costs 4 dB. A wider device would lower its knee but also n1, and n1 already lies within 55 to 80 mV of the floor at the fast hot corners and of the fold ceiling at ss_cold.
 
 The wide-swing mirror of the plan is refuted
 --------------------------------------------
