@@ -146,6 +146,9 @@ def emit(name, value, digits=4):
 
 # benches
 
+FOLD_MARGINS = ["fold_margin", "fold_top_margin"]
+
+
 def bench_openloop(folder, runs):
     gains, ugfs = [], []
     for run in runs:
@@ -162,9 +165,6 @@ def bench_openloop(folder, runs):
     found = read_figures(os.path.join(folder, "run.log"), names)
     for margin in FOLD_MARGINS:
         emit(margin, worst([found[f"{margin}_{run}"] for run in runs], min))
-
-
-FOLD_MARGINS = ["fold_margin", "fold_top_margin"]
 
 
 def bench_loop(folder, runs):

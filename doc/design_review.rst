@@ -144,7 +144,7 @@ Review of the first circuit and of the folded stage
    * - F1
      - The bottom NMOS pair at gm/ID 10 has no saturation margin with cx near 0.2 V.
      - high
-     - The bottom pair is 240 um by 2 um at gm/ID near 16. With the cascode mirror its drain sits at its own gate voltage, 0.05 V or more above its knee at every corner.
+     - The bottom pair is 240 um by 2 um at gm/ID near 16. With the cascode mirror its drain sits at its own gate voltage, at least 0.036 V above the model's saturation voltage (ff_hot, the lowest of the nine corners on the schematic), and the cascodes hold cxb equal to cxa.
      - openloop dc_gain at every corner; the operating points in the design notes.
    * - F2
      - At the fast hot corners n1 falls toward the n1-side cascode's knee.
