@@ -1,0 +1,400 @@
+#!/usr/bin/env python3
+"""The model bench: block runs at one corner, the model fitted to them, and its figures."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import chatrim_model as model  # noqa: E402
+import measure  # noqa: E402
+
+LEVELS = {"50mv": 0.05, "125mv": 0.125, "200mv": 0.2}
+TRIM_LEVEL = 0.125
+LOAD_AREA_UM2 = 36.5**2
+DRAW_COUNT = 200000
+DRAW_SEED = 20261225
+OFFSET_LIMIT = 0.6e-3
+STEP = 0.4
+STEP_EDGES = (1e-6, 1.5e-6)
+STEP_STOP = 2e-6
+FIT_SPAN = 2.5
+DIVIDER_SPAN = 1.0
+DEVICE_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+PROBE_VALUES = ["gm", "ids"]
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class BenchError(Exception):
+    pass
+
+
+# netlist
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise BenchError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def read_subcircuits(paths):
+    """Subcircuit bodies by name, continuation lines joined, comments dropped."""
+    circuits, current = {}, None
+    for path in paths:
+        if not os.path.isfile(path):
+            raise BenchError(f"{path}: missing")
+        lines = []
+        with open(path) as handle:
+            for raw in handle:
+                line = raw.split(";")[0].rstrip()
+                if not line.strip() or line.lstrip().startswith("*"):
+                    continue
+                if line.startswith("+") and lines:
+                    lines[-1] += " " + line[1:]
+                else:
+                    lines.append(line)
+        for line in lines:
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                circuits[current] = {"ports": [w.lower() for w in words[2:] if "=" not in w], "body": []}
+            elif keyword == ".ends":
+                current = None
+            elif current is not None:
+                circuits[current]["body"].append(words)
+    return circuits
+
+
+def flatten(circuits, name, path=(), nets=None):
+    """Leaf MOS devices of a subcircuit, with their nets named at its top."""
+    if name not in circuits:
+        raise BenchError(f"subcircuit {name} is not in the netlist")
+    ports = circuits[name]["ports"]
+    nets = nets or {port: port for port in ports}
+    devices = []
+    for words in circuits[name]["body"]:
+        instance = words[0].lower()
+        if not instance.startswith("x"):
+            continue
+        positional = [w.lower() for w in words[1:] if "=" not in w]
+        params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+        cell = positional[-1]
+        pins = [nets.get(pin, "/".join(path + (pin,))) for pin in positional[:-1]]
+        if cell in DEVICE_MODELS:
+            if len(pins) != 4 or "w" not in params or "l" not in params:
+                raise BenchError(f"{instance} in {name}: unreadable device line")
+            multiplier = spice_number(params.get("m", "1"))
+            devices.append({
+                "path": path + (instance,), "kind": DEVICE_MODELS[cell], "cell": cell,
+                "drain": pins[0], "gate": pins[1], "source": pins[2],
+                "width_um": spice_number(params["w"]) * 1e6 * multiplier, "multiplier": multiplier,
+                "length_um": spice_number(params["l"]) * 1e6,
+            })
+        elif cell in circuits:
+            inner = dict(zip(circuits[cell]["ports"], pins))
+            devices += flatten(circuits, cell, path + (instance,), inner)
+    return devices
+
+
+def capacitor_area_um2(circuits, name, top, bottom):
+    for words in circuits[name]["body"]:
+        positional = [w.lower() for w in words[1:] if "=" not in w]
+        params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+        if positional[-1] == "cap_cmim" and {positional[0], positional[1]} == {top, bottom}:
+            return spice_number(params["w"]) * spice_number(params["l"]) * 1e12
+    raise BenchError(f"no cap_cmim between {top} and {bottom} in {name}")
+
+
+def probe(device, value, top="xdut.xcore"):
+    return f"@n.{top}.{'.'.join(device['path'])}.n{device['cell']}[{value}]"
+
+
+# simulation
+
+def run_deck(folder, name, body, header, netlist):
+    """Write a deck (title, header, cells, bench body) and run ngspice on it."""
+    title, _, rest = body.partition("\n")
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(f"{title}\n.include {header}\n.include {netlist}\n")
+        handle.write(rest.replace("$ROOT", ROOT))
+    log = os.path.join(folder, name + ".log")
+    errors = os.path.join(folder, name + ".err")
+    with open(log, "w") as output, open(errors, "w") as stderr:
+        status = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=stderr,
+                                 env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    text = open(log).read()
+    complaints = open(errors).read()
+    if status != 0 or re.search(r"^\s*(error|fatal)", text + complaints, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"ngspice failed on {deck}, see {log} and {errors}")
+    return text
+
+
+def printed(text, name):
+    values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"{name}: printed {len(values)} times")
+    value = float(values[0])
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    return value
+
+
+def probe_lines(devices, prefix, top):
+    lines = []
+    for index, device in enumerate(devices):
+        for value in PROBE_VALUES:
+            lines.append(f"    let probe = {probe(device, value, top)}")
+            lines.append(f'    echo "{prefix}_{index}_{value} = $&probe"')
+    return "\n".join(lines)
+
+
+def divider_legs(circuits):
+    """Units of the upper (out to tap) and lower (tap to vss) legs, and one unit's w and l in um."""
+    if "chatrim_divider" not in circuits:
+        raise BenchError("chatrim_divider is not in the netlist")
+    units = []
+    for words in circuits["chatrim_divider"]["body"]:
+        positional = [w.lower() for w in words[1:] if "=" not in w]
+        params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+        if positional and positional[-1] == "rppd":
+            units.append((positional[0], positional[1], spice_number(params["w"]) * 1e6,
+                          spice_number(params["l"]) * 1e6))
+    sizes = {(w, l) for _, _, w, l in units}
+    if len(sizes) != 1:
+        raise BenchError("the divider's units are not all of one size")
+
+    used = set()
+
+    def chain(start, stop):
+        count, node = 0, start
+        while node != stop:
+            step = [i for i, u in enumerate(units) if i not in used and node in u[:2]]
+            if len(step) != 1:
+                raise BenchError(f"the divider has no single chain of units from {start} to {stop}")
+            used.add(step[0])
+            first, second = units[step[0]][:2]
+            node = second if node == first else first
+            count += 1
+        return count
+
+    width, length = sizes.pop()
+    upper = chain("out", "tap")
+    return upper, chain("tap", "vss"), width, length
+
+
+# model parameters from the runs
+
+def group_devices(devices):
+    """Devices by their place in the core, found from their nets. Drain and source are
+    read as a pair, since the fingers of a drawn device alternate."""
+    def pick(kind, gate, touches=None):
+        return [d for d in devices if d["kind"] == kind and d["gate"] == gate and d["drain"] != d["source"]
+                and (touches is None or touches in (d["drain"], d["source"]))]
+
+    groups = {
+        "pair": pick("pmos", "inp") + pick("pmos", "inm"),
+        "fold": pick("pmos", "vbpf"),
+        "mirror": pick("nmos", "cxa", touches="vss"),
+    }
+    other = {
+        "input": pick("pmos", "inp"),
+        "tail": pick("pmos", "vbpc", touches="tail"),
+        "load": pick("pmos", "vbpl", touches="out"),
+        "driver": pick("nmos", "n1", touches="out"),
+        "buffer": pick("nmos", "a", touches="n1"),
+    }
+    for name, members in list(groups.items()) + list(other.items()):
+        if not members:
+            raise BenchError(f"no devices found for the {name}")
+    return groups, other
+
+
+def as_model_devices(members, values):
+    return [model.Device(d["kind"], d["width_um"], d["length_um"], values[d["index"]]["gm"],
+                         values[d["index"]]["ids"]) for d in members]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    try:
+        for name in ("folder", "header", "netlist"):
+            if not getattr(args, name):
+                raise BenchError(f"no {name} (SIGNOFF_{name.upper()} or --{name})")
+        if not args.vdd > 0:
+            raise BenchError("no supply voltage (SIGNOFF_VDD or --vdd)")
+        figures = run(args.folder, args.header, args.netlist, args.vdd)
+    except (BenchError, model.ModelError, measure.MeasureError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name, value, digits in figures:
+        if not math.isfinite(value):
+            print(f"model bench: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.{digits}g}")
+    return 0
+
+
+def run(folder, header, netlist, vdd):
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(kit):
+        raise BenchError(f"{kit}: missing")
+    shutil.copy(kit, os.path.join(folder, ".spiceinit"))
+    circuits = read_subcircuits([netlist])
+    devices = flatten(circuits, "chatrim_core")
+    for index, device in enumerate(devices):
+        device["index"] = index
+    groups, other = group_devices(devices)
+    atoms = [d for d in flatten(circuits, "chatrim_trimdac") if d["gate"] == "vbpd"]
+    if not atoms:
+        raise BenchError("no current sources found in the trim DAC")
+    probes = probe_lines(devices, "device", "xdut.xcore") + "\n" + probe_lines(atoms, "dac", "xdut.xtrimdac")
+    with open(os.path.join(ROOT, "model", "blocks.sp")) as handle:
+        blocks = handle.read().replace("* probes", probes)
+
+    # block runs
+    blocks_log = run_deck(folder, "blocks", blocks, header, netlist)
+    values = [{v: printed(blocks_log, f"device_{i}_{v}") for v in PROBE_VALUES} for i in range(len(devices))]
+    # every source of the DAC is made of equal atoms, the kit drawing one mismatch for each instance
+    atom = atoms[0]
+    atom_sigma = model.Device(atom["kind"], atom["width_um"] / atom["multiplier"], atom["length_um"],
+                              printed(blocks_log, "dac_0_gm"), printed(blocks_log, "dac_0_ids")).current_sigma()
+    responses = {}
+    for label in LEVELS:
+        table = measure.read_table(os.path.join(folder, f"openloop_{label}"),
+                                   ["frequency", "gain.re", "gain.im"])
+        responses[label] = table
+    run_deck(folder, "loop", open(os.path.join(ROOT, "benches", "loop.sp")).read(), header, netlist)
+    voltage = measure.read_table(os.path.join(folder, "loop_v_125mv"), ["frequency", "vf.re", "vf.im", "vb.re", "vb.im"])
+    current = measure.read_table(os.path.join(folder, "loop_i_125mv"), ["frequency", "if.re", "if.im", "ib.re", "ib.im"])
+    if not np.allclose(voltage["frequency"], responses["125mv"]["frequency"]):
+        raise BenchError("the loop and open-loop runs have different frequencies")
+    loop_gain = measure.tian_loop_gain(
+        (measure.complex_column(voltage, "vf"), measure.complex_column(voltage, "vb")),
+        (measure.complex_column(current, "if"), measure.complex_column(current, "ib")))
+    run_deck(folder, "noise", open(os.path.join(ROOT, "benches", "noise.sp")).read(), header, netlist)
+    noise = measure.read_table(os.path.join(folder, "noise"), ["frequency", "inoise_spectrum"])
+    pretrim_log = run_deck(folder, "pretrim", open(os.path.join(ROOT, "benches", "pretrim.sp")).read(),
+                           header, netlist)
+    codes = {name: printed(pretrim_log, name) * 1e-3 for name in
+             ("offset_zero_positive", "offset_zero_negative", "offset_full_positive", "offset_full_negative")}
+
+    # the transistors' own step
+    run_deck(folder, "step", open(os.path.join(ROOT, "benches", "step.sp")).read(), header, netlist)
+    step_table = measure.read_table(os.path.join(folder, "step"), ["time", "v(out)"])
+    ends = STEP_EDGES[1:] + (STEP_STOP,)
+    transistor_settle = max(measure.settling_time(step_table["time"], step_table["v(out)"], edge, end,
+                                                  STEP * model.SETTLE_BAND) for edge, end in zip(STEP_EDGES, ends))
+    return figures_of(groups, other, values, responses, loop_gain, noise, codes, circuits,
+                      printed(blocks_log, "carea"), atom_sigma, transistor_settle)
+
+
+def figures_of(groups, other, values, responses, loop_gain, noise, codes, circuits, carea, atom_sigma,
+               transistor_settle):
+    middle = responses["125mv"]
+    freq = middle["frequency"]
+    gain = measure.complex_column(middle, "gain")
+    _, unity = measure.openloop(freq, gain)
+    band = freq <= FIT_SPAN * unity
+    loop = model.fit_open_loop(freq[band], gain[band])
+    band = freq <= DIVIDER_SPAN * unity
+    divider = model.fit_divider(freq[band], loop_gain[band] / gain[band])
+    beta = divider.beta0
+    gains = {LEVELS[label]: float(np.real(measure.complex_column(table, "gain")[0]))
+             for label, table in responses.items()}
+
+    current = lambda name: sum(abs(values[d["index"]]["ids"]) for d in other[name])
+    gm = lambda name: sum(values[d["index"]]["gm"] for d in other[name])
+    gm_input = gm("input")
+    cc = carea * capacitor_area_um2(circuits, "chatrim_core", "out", "cxb")
+    c_out = carea * LOAD_AREA_UM2
+    slew = model.slew_rate(current("tail"), sum(abs(values[d["index"]]["ids"]) for d in groups["fold"]) / 2,
+                           current("load"), cc, c_out)
+
+    pm, crossover = model.phase_margin_deg(loop, divider)
+    settle = model.model_settle_ns(loop, divider, STEP, slew)
+    white, corner = model.fit_noise(noise["frequency"], noise["inoise_spectrum"])
+    noise_1mhz = float(model.noise_density([1e6], white, corner)[0])
+
+    sigma, terms = model.offset_sigma({name: as_model_devices(members, values) for name, members in groups.items()},
+                                      gm_input)
+    offset, range_pos, range_neg, _ = measure.pretrim(*(codes[name] for name in (
+        "offset_zero_positive", "offset_zero_negative", "offset_full_positive", "offset_full_negative")))
+    lsb = (range_pos - range_neg) / 63
+    half = (codes["offset_zero_positive"] - codes["offset_zero_negative"]) / 2
+    offsets, residue, code, full = model.posttrim_draw(DRAW_COUNT, DRAW_SEED, offset, sigma, lsb,
+                                                        atom_sigma, atom_sigma)
+
+    divider_sigma = model.divider_ratio_sigma(*divider_legs(circuits))
+    generator = np.random.default_rng(DRAW_SEED + 1)
+    betas = beta * (1 + generator.normal(0, divider_sigma, len(residue)))
+    levels = sorted(LEVELS.values())
+    worst_error = np.max(np.abs(model.output_error(levels, gains, betas, residue, TRIM_LEVEL)), axis=0)
+    nominal_residue = model.trim_residue_ideal(offset, lsb)
+    nominal_error = np.max(np.abs(model.output_error(levels, gains, beta, nominal_residue, TRIM_LEVEL)))
+    loop_error = max(1 / (beta * a) for a in gains.values())
+
+    return [
+        ("dc_gain_db", 20 * math.log10(min(gains.values())), 4),
+        ("a0_db", 20 * math.log10(loop.a0), 4),
+        ("p1_khz", loop.p1 / 2 / math.pi / 1e3, 4),
+        ("mirror_pole_mhz", loop.pm / 2 / math.pi / 1e6, 4),
+        ("mirror_zero_mhz", loop.zm / 2 / math.pi / 1e6, 4),
+        ("pair_mhz", loop.wn / 2 / math.pi / 1e6, 4),
+        ("pair_zeta", loop.zeta, 3),
+        ("rhp_zero_mhz", loop.zr / 2 / math.pi / 1e6, 4),
+        ("beta0", divider.beta0, 4),
+        ("divider_zero_mhz", divider.zb / 2 / math.pi / 1e6, 4),
+        ("divider_pole_mhz", divider.pb / 2 / math.pi / 1e6, 4),
+        ("high_pole_mhz", divider.ps / 2 / math.pi / 1e6, 4),
+        ("ugf_mhz", model.unity_gain_hz(loop) / 1e6, 4),
+        ("gbw_gm_cc_mhz", gm_input / cc / 2 / math.pi / 1e6, 4),
+        ("phase_margin_deg", pm, 4),
+        ("crossover_mhz", crossover / 1e6, 4),
+        ("tail_ua", current("tail") * 1e6, 4),
+        ("fold_ua", sum(abs(values[d["index"]]["ids"]) for d in groups["fold"]) / 2 * 1e6, 4),
+        ("load_ua", current("load") * 1e6, 4),
+        ("slew_v_us", slew * 1e-6, 4),
+        ("settle_ns", settle, 4),
+        ("transistor_settle_ns", transistor_settle * 1e9, 4),
+        ("settle_error_pct", abs(settle * 1e-9 - transistor_settle) / transistor_settle * 100, 3),
+        ("noise_white_nv", white * 1e9, 4),
+        ("noise_corner_khz", corner / 1e3, 4),
+        ("noise_nv", noise_1mhz * 1e9, 4),
+        ("offset_sigma_mv", sigma * 1e3, 4),
+        ("offset_pair_mv", terms["pair"] * 1e3, 3),
+        ("offset_fold_mv", terms["fold"] * 1e3, 3),
+        ("offset_mirror_mv", terms["mirror"] * 1e3, 3),
+        ("systematic_mv", offset * 1e3, 4),
+        ("lsb_mv", lsb * 1e3, 4),
+        ("half_lsb_mv", half * 1e3, 4),
+        ("posttrim_sigma_mv", float(np.std(residue)) * 1e3, 4),
+        ("posttrim_max_mv", float(np.max(np.abs(residue))) * 1e3, 4),
+        ("posttrim_yield_pct", float(np.mean(np.abs(residue) <= OFFSET_LIMIT)) * 100, 5),
+        ("out_of_range_pct", float(np.mean(full)) * 100, 3),
+        ("gain_error_loop_pct", loop_error * 100, 3),
+        ("divider_sigma_pct", divider_sigma * 100, 3),
+        ("error_mv", nominal_error * 1e3, 4),
+        ("error_p99_mv", float(np.percentile(worst_error, 99)) * 1e3, 4),
+        ("error_yield_pct", float(np.mean(worst_error <= 6e-3)) * 100, 5),
+    ]
+
+
+if __name__ == "__main__":
+    sys.exit(main())

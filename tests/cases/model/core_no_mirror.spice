@@ -1,0 +1,25 @@
+* the same core with the mirror gates on the wrong net and one divider unit left out
+.subckt chatrim_core vdd vss inp inm out cxa cxb vbp vbpc vbpl vbpf vbpfc
+xstage1 vdd vss inp inm n1 a tail cxa cxb vbp vbpc vbpf vbpfc stage
+xdrv out n1 vss vss sg13_lv_nmos w=30u l=0.13u ng=6
+xload out vbpl vdd vdd sg13_lv_pmos w=288u l=1u ng=24
+xcc out cxb cap_cmim w=28.3u l=28.3u
+.ends
+
+.subckt stage vdd vss inp inm n1 a tail cxa cxb vbp vbpc vbpf vbpfc
+xtail tmid vbp vdd vdd sg13_lv_pmos w=150u l=0.5u
+xtailc tail vbpc tmid vdd sg13_lv_pmos w=150u l=0.5u
+xpinp cxb inp tail vdd sg13_lv_pmos w=60u l=1u
+Xpinp2 tail inp cxb vdd sg13_lv_pmos w=60u l=1u
+xpinm cxa inm tail vdd sg13_lv_pmos w=120u l=1u
+xpdummy vdd vdd vdd vdd sg13_lv_pmos w=10u l=1u
+xpfa fa vbpf vdd vdd sg13_lv_pmos w=12u l=2u m=2
+xpfb fb vbpf vdd vdd sg13_lv_pmos w=24u l=2u
+xpfca a vbpfc fa vdd sg13_lv_pmos w=120u l=0.5u
+xpfcb n1 vbpfc fb vdd sg13_lv_pmos w=120u l=0.5u
+xnmira cxa vbpc vss vss sg13_lv_nmos w=240u l=2u
+xnmirb vss vbpc cxb vss sg13_lv_nmos w=240u
++ l=2u
+xncasa a a cxa vss sg13_lv_nmos w=200u l=1.5u
+xncasb n1 a cxb vss sg13_lv_nmos w=200u l=1.5u
+.ends
