@@ -1,0 +1,124 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "production"
+
+spec = importlib.util.spec_from_file_location("tester", ROOT / "production" / "tester.py")
+tester = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tester)
+
+BOUNDS = tester.Limits(-0.6, 0.6, 6.0)
+
+
+# code_out read with start held
+
+def test_known_code():
+    code = tester.trim_result(CASES / "trim_minus5.txt", 1.2)
+    assert code.bits == "100101"
+    assert code.value == -5
+    assert code.signed == "-5"
+    assert not code.out_of_range
+
+
+def test_negative_zero_keeps_its_sign():
+    assert tester.Code("100000").signed == "-0"
+    assert tester.Code("000000").signed == "+0"
+
+
+@pytest.mark.parametrize("name, signed", [("trim_plus_full.txt", "+31"), ("trim_minus_full.txt", "-31")])
+def test_full_scale_is_out_of_range(name, signed):
+    code = tester.trim_result(CASES / name, 1.2)
+    assert code.signed == signed
+    assert code.out_of_range
+
+
+@pytest.mark.parametrize("name", ["no_such_table.txt", "trim_garbled.txt", "trim_short.txt", "trim_not_done.txt"])
+def test_unusable_trim_table_fails(name):
+    with pytest.raises(tester.TesterError):
+        tester.trim_result(CASES / name, 1.2)
+
+
+def test_full_scale_part_is_reported_and_not_verified(monkeypatch, tmp_path):
+    corner = tester.Corner("tt", "tt", 1.2, 27.0, "typ", "typ", "typ", ())
+    part = tester.Part({}, corner, 5, "auto", tmp_path, "/opt/pdk")
+    monkeypatch.setattr(tester, "trim", lambda part: (tester.Code("111111"), "schematic", 1.0))
+    monkeypatch.setattr(tester, "verify", lambda part, code: pytest.fail("an out-of-range part was verified"))
+    assert tester.command_trim(part, tmp_path / "code.txt") == 1
+    assert tester.command_verify(part, tmp_path / "code.txt", BOUNDS) == 1
+    row = tester.run_part(part, BOUNDS)
+    assert row.result == "out of range"
+    assert tester.read_code_file(tmp_path / "tt_sample_5" / "fuse_code.txt")[2].signed == "-31"
+    assert tester.lot_table([row]).endswith("yield 0 of 1 (0 %)")
+
+
+# mission mode on the fuse code
+
+def test_positive_offset_and_errors():
+    mission = tester.mission_result(CASES / "mission_plus.txt", tester.Code("100011"), 1.2)
+    assert mission.offset_mv == pytest.approx(0.35, abs=1e-4)
+    assert [round(error, 3) for _, _, error in mission.outputs] == [1.2, 0.3, 5.1]
+    assert tester.judge(mission, BOUNDS) == []
+
+
+def test_negative_offset_fails_its_limit():
+    mission = tester.mission_result(CASES / "mission_minus.txt", tester.Code("000100"), 1.2)
+    assert mission.offset_mv == pytest.approx(-0.72, abs=1e-4)
+    assert mission.worst_error_mv == pytest.approx(1.9, abs=1e-4)
+    reasons = tester.judge(mission, BOUNDS)
+    assert len(reasons) == 1 and reasons[0].startswith("offset -0.720")
+
+
+def test_dac_code_other_than_the_fuses_fails():
+    with pytest.raises(tester.TesterError, match="not the fuse code"):
+        tester.mission_result(CASES / "mission_plus.txt", tester.Code("100010"), 1.2)
+
+
+def test_error_over_limit_fails():
+    mission = tester.Mission(0.1, ((0.125, 0.5, 0.0), (0.05, 0.2061, 6.1), (0.2, 0.8, 0.0)))
+    assert tester.judge(mission, BOUNDS) == ["output error 6.100 mV over 6 mV"]
+
+
+def test_samples_fall_before_each_input_step():
+    assert tester.mission_source() == "0 0.125 4e-05 0.125 4.0001e-05 0.05 5.5e-05 0.05 5.5001e-05 0.2"
+    assert [round(when * 1e6, 3) for when in tester.mission_times()] == [39.9, 54.9, 69.9]
+
+
+# fuse code file
+
+def test_code_file_round_trip():
+    corner, sample, code = tester.read_code_file(CASES / "fuse_code_minus5.txt")
+    assert (corner, sample, code.bits) == ("tt", 3, "100101")
+
+
+@pytest.mark.parametrize("name", ["fuse_code_garbled.txt", "fuse_code_mismatch.txt", "no_such_code.txt"])
+def test_unusable_code_file_fails(name):
+    with pytest.raises(tester.TesterError):
+        tester.read_code_file(CASES / name)
+
+
+# configuration
+
+def test_header_matches_signoff_sample():
+    config = tester.load_config(ROOT / "signoff" / "chatrim.toml")
+    header = tester.header(config, tester.corner_of(config, "tt"), 3, "/opt/pdk")
+    assert header == (CASES / "header_tt_sample_3.txt").read_text().rstrip("\n")
+
+
+def test_corner_without_mismatch_and_passives():
+    config = tester.load_config(ROOT / "signoff" / "chatrim.toml")
+    header = tester.header(config, tester.corner_of(config, "ss_cold"), 0, "/opt/pdk")
+    assert "cornerRES.lib res_wcs\n" in header
+    assert "mismatch" not in header
+    assert ".option seed=1 " in header
+
+
+def test_limits_come_from_the_specification():
+    assert tester.limits(tester.load_config(ROOT / "signoff" / "chatrim.toml")) == BOUNDS
+
+
+def test_other_kit_is_refused():
+    with pytest.raises(tester.TesterError, match="nokit"):
+        tester.load_config(CASES / "nokit.toml")
