@@ -201,7 +201,7 @@ def bench_step(folder, edges, stop, band):
 def bench_function(folder, points, when, vdd):
     table = read_table(os.path.join(folder, "function"), TRIM_COLUMNS + ["v(inp)", "inm", "v(out)"])
     table["out"] = table["v(out)"]
-    print(f"code = {trim_code(table, when, vdd)}")
+    print(f"code = {trim_code(table, when, vdd):g}")
     print(f"offset_mv = {pin_offset(table, when) * 1e3:.4g}")
     errors = []
     for sample, level in points:
@@ -274,7 +274,10 @@ TRIM_COLUMNS = ["time", "trim", "done", "sign", "bit4", "bit3", "bit2", "bit1", 
 
 
 def trim_code(table, when, vdd):
-    """Signed trim code read from the code_out pins at a time after the search."""
+    """Signed trim code read from the code_out pins at a time after the search.
+
+    A float, so that the two zero codes stay apart (-0 has the sign bit set).
+    """
     level = vdd / 2.0
     if sample_at(table["time"], table["done"], when) < level:
         raise MeasureError("done is not high, the search did not finish")
@@ -286,7 +289,7 @@ def trim_code(table, when, vdd):
     for bit in range(4, -1, -1):
         magnitude = 2 * magnitude + (sample_at(table["time"], table[f"bit{bit}"], when) > level)
     negative = sample_at(table["time"], table["sign"], when) > level
-    return -magnitude if negative else magnitude
+    return math.copysign(float(magnitude), -1.0 if negative else 1.0)
 
 
 def pin_offset(table, when):
@@ -296,7 +299,7 @@ def pin_offset(table, when):
 
 def bench_trim(folder, when, vdd):
     table = read_table(os.path.join(folder, "trim"), TRIM_COLUMNS + ["v(inp)", "inm"])
-    print(f"code = {trim_code(table, when, vdd)}")
+    print(f"code = {trim_code(table, when, vdd):g}")
     emit("offset_mv", pin_offset(table, when) * 1e3)
 
 

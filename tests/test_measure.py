@@ -245,13 +245,14 @@ def test_garbled_figure_fails(tmp_path):
 
 # trim and function
 
-def trim_table(code, vdd=1.2, trim_falls=True):
+def trim_table(code, vdd=1.2, trim_falls=True, negative=None):
     time = np.linspace(0, 300e-6, 3001)
     trim = np.where((time > 31e-6) & ((time < 251e-6) | (not trim_falls)), vdd, 0.0)
     done = np.where(time > 151e-6, vdd, 0.0)
     table = {"time": time, "trim": trim, "done": done}
     magnitude = abs(code)
-    table["sign"] = np.where(time > 151e-6, vdd * (code < 0), 0.0)
+    negative = code < 0 if negative is None else negative
+    table["sign"] = np.where(time > 151e-6, vdd * negative, 0.0)
     for bit in range(5):
         table[f"bit{bit}"] = np.where(time > 151e-6, vdd * ((magnitude >> bit) & 1), 0.0)
     return table
@@ -260,6 +261,14 @@ def trim_table(code, vdd=1.2, trim_falls=True):
 @pytest.mark.parametrize("code", [0, 1, 5, -12, 31, -31])
 def test_trim_code(code):
     assert measure.trim_code(trim_table(code), 265e-6, 1.2) == code
+
+
+def test_trim_code_keeps_the_sign_of_zero(capsys):
+    negative = measure.trim_code(trim_table(0, negative=True), 265e-6, 1.2)
+    positive = measure.trim_code(trim_table(0, negative=False), 265e-6, 1.2)
+    assert math.copysign(1.0, negative) == -1.0
+    assert math.copysign(1.0, positive) == 1.0
+    assert f"{negative:g}" == "-0"
 
 
 def test_trim_code_before_done_fails():
