@@ -4,9 +4,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORE_GDS := build/gds/chatrim_core.gds
 
-include rtl/build.mk
+.DEFAULT_GOAL := all
 
-.PHONY: all main test pytest signoff sizing crossings layout kit-rules tools clean
+include rtl/build.mk
+include production/production.mk
+
+.PHONY: all main test pytest signoff sizing crossings layout kit-rules flow tools clean trim trim-verify trim-lot
 
 all: rtl layout
 
@@ -39,6 +42,10 @@ sizing:
 # short benches at the crossings of the ranges, outside CI, written into doc/crossings.rst
 crossings: tools rtl layout
 	$(PYTHON) benches/crossings.py
+
+# the trim logic through the kit's stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/trim_flow.py
 
 tools:
 	@for tool in ngspice iverilog $(SIGNOFF) $(PYTHON_EXE); do \

@@ -118,3 +118,7 @@ Each bench is a plain ngspice deck under `benches/`, with inp driven through 1 k
 | noise, psrr | stretch rows | .noise and AC in closed loop |
 
 Design failures met on the way, with their causes and fixes, are in doc/design_notes.rst, the review findings with the run that covers each are in doc/design_review.rst, and the figures at the crossings of the ranges are in doc/crossings.rst.
+
+## Trim logic flow
+
+`make flow` takes chatrim_trim through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2) with `flow/config.mk` and `flow/chatrim_trim.sdc`, and writes every result under build/flow. The clock is constrained at 50 MHz, far above the tester clock, so the slack is a real figure. After the flow, OpenSTA times the routed database with its extracted parasitics once with the slow and once with the fast cell library, each alone and with a 5 % derate. The script prints the router's violation count and the worst setup and hold slack at each library corner, and it exits non-zero when a report is missing or can't be read. The bench trim_flow runs it once, because no analog corner bears on the logic.
