@@ -9,7 +9,7 @@ CORE_GDS := build/gds/chatrim_core.gds
 include rtl/build.mk
 include production/production.mk
 
-.PHONY: all main test pytest signoff sizing crossings layout kit-rules flow tools clean trim trim-verify trim-lot
+.PHONY: all main test pytest signoff sizing crossings layout kit-rules flow tools clean trim trim-verify trim-lot trim-drift trim-codes
 
 all: rtl layout
 

@@ -2,6 +2,7 @@ CORNER ?= tt
 SAMPLE ?= 1
 SAMPLES ?= 20
 JOBS ?= 2
+TEMPS ?= -40,85
 CORE ?= auto
 PRODUCTION_DIR ?= build/production
 CODE_FILE ?= $(PRODUCTION_DIR)/$(CORNER)_sample_$(SAMPLE)/fuse_code.txt
@@ -23,3 +24,11 @@ trim-verify: $(PRODUCTION_INPUTS)
 
 trim-lot: $(PRODUCTION_INPUTS)
 	$(TESTER) lot --samples $(SAMPLES) --jobs $(JOBS)
+
+# parts trimmed at the corner's temperature and read at TEMPS
+trim-drift: $(PRODUCTION_INPUTS)
+	$(TESTER) drift --samples $(SAMPLES) --jobs $(JOBS) --temps $(TEMPS)
+
+# offset against every fuse code on one part
+trim-codes: $(PRODUCTION_INPUTS)
+	$(TESTER) codes --sample $(SAMPLE)

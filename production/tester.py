@@ -2,6 +2,7 @@
 """The tester's trim procedure, run on a simulated chatrim part."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -9,7 +10,7 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from string import Template
 
@@ -491,6 +492,7 @@ class Row:
     result: str = ""
     seconds: float = 0.0
     said: str = ""
+    offsets: dict = None
 
 
 def run_part(part, bounds):
@@ -542,9 +544,97 @@ def command_lot(parts, bounds, jobs, table_path):
     return 0 if all(row.result == "pass" for row in rows) else 1
 
 
+def at_temperature(part, temp):
+    """The same part (corner, seed, core) retested at another temperature, in its own folder."""
+    corner = replace(part.corner, name=f"{part.corner.name}_{temp:g}c", temp=temp)
+    return replace(part, corner=corner)
+
+
+def drift_part(part, temperatures):
+    """Trim at the corner's own temperature, then read the fused part at each temperature."""
+    row = Row(part.sample, offsets={})
+    try:
+        row.code, row.said, seconds = trim(part)
+        row.seconds += seconds
+        if row.code.out_of_range:
+            row.result = "out of range"
+            return row
+        for temp in temperatures:
+            mission, _, seconds = verify(at_temperature(part, temp), row.code)
+            row.seconds += seconds
+            row.offsets[temp] = mission
+        row.result = "measured"
+    except TesterError as error:
+        row.result = f"error: {error}"
+    return row
+
+
+def drift_table(rows, temperatures, reference):
+    heads = "".join(f"  {f'offset_{t:g}c_mv':>14}" for t in temperatures)
+    lines = [f"{'sample':>6}  {'code':>4}{heads}  {'drift_mv':>8}  {'error_mv':>8}  result"]
+    for row in rows:
+        code = row.code.signed if row.code else "-"
+        if row.result == "measured":
+            offsets = "".join(f"  {row.offsets[t].offset_mv:>14.4g}" for t in temperatures)
+            drift = max(abs(row.offsets[t].offset_mv - row.offsets[reference].offset_mv) for t in temperatures)
+            error = max(row.offsets[t].worst_error_mv for t in temperatures)
+            lines.append(f"{row.sample:>6}  {code:>4}{offsets}  {drift:>8.4g}  {error:>8.3f}  {row.result}")
+        else:
+            lines.append(f"{row.sample:>6}  {code:>4}" + "".join(f"  {'-':>14}" for _ in temperatures)
+                         + f"  {'-':>8}  {'-':>8}  {row.result}")
+    return "\n".join(lines)
+
+
+def command_drift(parts, temperatures, jobs, table_path):
+    reference = parts[0].corner.temp
+    temperatures = sorted(set(temperatures) | {reference})
+    print(f"drift of {len(parts)} parts trimmed at {parts[0].corner.name}, read at "
+          f"{', '.join(f'{t:g}' for t in temperatures)} C, {jobs} at once")
+    with ThreadPoolExecutor(jobs) as pool:
+        rows = list(pool.map(lambda part: drift_part(part, temperatures), parts))
+    said = sorted({row.said for row in rows if row.said})
+    text = f"netlist: {'; '.join(said) or 'none ran'}\n{drift_table(rows, temperatures, reference)}\n"
+    Path(table_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(table_path).write_text(text)
+    print(text, end="")
+    print(f"written to {table_path}")
+    return 2 if any(row.result.startswith("error") for row in rows) else 0
+
+
+def code_offsets(text):
+    """Offsets (mV) printed by the codes deck, by signed code; -0 and +0 apart."""
+    found = {}
+    for sign in (0, 1):
+        for magnitude in range(FULL_SCALE + 1):
+            values = re.findall(rf"^code {sign} {magnitude} offset = (\S+)\s*$", text, re.M)
+            if len(values) != 1:
+                raise TesterError(f"offset at sign {sign} magnitude {magnitude}: printed {len(values)} times")
+            try:
+                found[(sign, magnitude)] = float(values[0])
+            except ValueError:
+                found[(sign, magnitude)] = math.nan
+            if not math.isfinite(found[(sign, magnitude)]):
+                raise TesterError(f"offset at sign {sign} magnitude {magnitude}: {values[0]} is not a number")
+    return found
+
+
+def command_codes(part, table_path):
+    print(f"offset against code, {part.describe()}")
+    folder, said, seconds = run_deck(part, "codes", "codes.sp", TRIM_LOGIC, {})
+    offsets = code_offsets((folder / "run.log").read_text(errors="replace"))
+    lines = [f"netlist: {said}", f"{'sign':>4}  {'magnitude':>9}  {'offset_mv':>9}"]
+    lines += [f"{sign:>4}  {magnitude:>9}  {offsets[(sign, magnitude)]:>9.5g}" for sign, magnitude in sorted(offsets)]
+    text = "\n".join(lines) + "\n"
+    Path(table_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(table_path).write_text(text)
+    print(text, end="")
+    print(f"written to {table_path} (ngspice wall time {seconds:.0f} s)")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("step", choices=["trim", "verify", "lot"])
+    parser.add_argument("step", choices=["trim", "verify", "lot", "drift", "codes"])
     parser.add_argument("--config", default="signoff/chatrim.toml")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--sample", type=int, default=1, help="mismatch seed as signoff numbers it, 0 for none")
@@ -554,6 +644,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/production")
     parser.add_argument("--code", help="fuse code file, default OUT/CORNER_sample_N/fuse_code.txt")
     parser.add_argument("--table", help="lot table, default OUT/lot_CORNER.txt")
+    parser.add_argument("--temps", default="-40,85", help="drift: temperatures (C) at which the fused parts are read")
     args = parser.parse_args(argv)
     if args.sample < 0 or args.samples < 1:
         parser.error("--sample takes 0 or more, --samples 1 or more")
@@ -567,6 +658,13 @@ def main(argv=None):
         corner = corner_of(config, args.corner)
         bounds = limits(config)
         out = ROOT / args.out
+        if args.step == "drift":
+            parts = [Part(config, corner, sample, args.core, out, pdk_root) for sample in range(1, args.samples + 1)]
+            temps = [float(t) for t in args.temps.split(",")]
+            return command_drift(parts, temps, args.jobs, args.table or out / f"drift_{corner.name}.txt")
+        if args.step == "codes":
+            part = Part(config, corner, args.sample, args.core, out, pdk_root)
+            return command_codes(part, args.table or out / f"codes_{part.name}.txt")
         if args.step == "lot":
             parts = [Part(config, corner, sample, args.core, out, pdk_root) for sample in range(1, args.samples + 1)]
             return command_lot(parts, bounds, args.jobs, args.table or out / f"lot_{corner.name}.txt")

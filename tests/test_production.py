@@ -122,3 +122,36 @@ def test_limits_come_from_the_specification():
 def test_other_kit_is_refused():
     with pytest.raises(tester.TesterError, match="nokit"):
         tester.load_config(CASES / "nokit.toml")
+
+
+# offset against code
+
+def test_code_offsets_keep_both_zero_codes():
+    offsets = tester.code_offsets((CASES / "codes_known.log").read_text())
+    assert len(offsets) == 64
+    assert offsets[(0, 0)] == pytest.approx(0.625)
+    assert offsets[(1, 0)] == pytest.approx(-0.025)
+    assert offsets[(0, 31)] - offsets[(1, 31)] == pytest.approx(2 * 0.65 * 31.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["codes_missing.log", "codes_garbled.log"])
+def test_code_offsets_missing_or_garbled_fail(name):
+    with pytest.raises(tester.TesterError):
+        tester.code_offsets((CASES / name).read_text())
+
+
+# drift over temperature
+
+class FakeMission:
+    def __init__(self, offset_mv, error_mv):
+        self.offset_mv = offset_mv
+        self.worst_error_mv = error_mv
+
+
+@pytest.mark.parametrize("cold, hot", [(-0.2, 0.35), (0.35, -0.2)])
+def test_drift_takes_the_larger_excursion_in_either_order(cold, hot):
+    row = tester.Row(1, code=tester.Code("000011"), result="measured",
+                     offsets={-40.0: FakeMission(0.1 + cold, 1.0), 27.0: FakeMission(0.1, 2.5), 85.0: FakeMission(0.1 + hot, 0.5)})
+    line = tester.drift_table([row], [-40.0, 27.0, 85.0], 27.0).splitlines()[1].split()
+    assert float(line[-3]) == pytest.approx(0.35)
+    assert float(line[-2]) == pytest.approx(2.5)
