@@ -121,15 +121,11 @@ def phase_margin_deg(loop, divider):
 # closed-loop step
 
 def closed_loop(loop, divider):
-    """Closed-loop gain by the asymptotic-gain model, (1/beta0) T / (1 + T) with T = beta H.
-
-    The loop gain carries every loading and coupling of the loop, and the direct
-    feedthrough from inp to out is left out.
-    """
+    """H / (1 + beta H) as numerator and denominator polynomials."""
     loop_num, loop_den = loop.polynomials()
     beta_num, beta_den = divider.polynomials()
-    forward = np.polymul(loop_num, beta_num)
-    return forward / divider.beta0, np.polyadd(np.polymul(loop_den, beta_den), forward)
+    return (np.polymul(loop_num, beta_den),
+            np.polyadd(np.polymul(loop_den, beta_den), np.polymul(loop_num, beta_num)))
 
 
 def step_response(loop, divider, times):

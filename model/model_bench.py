@@ -384,6 +384,7 @@ def figures_of(groups, other, values, responses, loop_gain, noise, codes, circui
         ("systematic_mv", offset * 1e3, 4),
         ("lsb_mv", lsb * 1e3, 4),
         ("half_lsb_mv", half * 1e3, 4),
+        ("dac_atom_sigma_pct", atom_sigma * 100, 3),
         ("posttrim_sigma_mv", float(np.std(residue)) * 1e3, 4),
         ("posttrim_max_mv", float(np.max(np.abs(residue))) * 1e3, 4),
         ("posttrim_yield_pct", float(np.mean(np.abs(residue) <= OFFSET_LIMIT)) * 100, 5),
