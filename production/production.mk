@@ -27,7 +27,7 @@ trim-lot: $(PRODUCTION_INPUTS)
 
 # parts trimmed at the corner's temperature and read at TEMPS
 trim-drift: $(PRODUCTION_INPUTS)
-	$(TESTER) drift --samples $(SAMPLES) --jobs $(JOBS) --temps $(TEMPS)
+	$(TESTER) drift --samples $(SAMPLES) --jobs $(JOBS) --temps=$(TEMPS)
 
 # offset against every fuse code on one part
 trim-codes: $(PRODUCTION_INPUTS)
