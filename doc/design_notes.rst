@@ -56,7 +56,7 @@ Folded first stage
 The pair now feeds the sources of the NMOS cascodes (cxa, cxb), two cascoded PMOS sources put I0 = 100 uA into a and n1, and the bottom NMOS pair is the mirror. The sizings tried are listed below with the figures that decided each one, from the openloop bench at the eight corners of the configuration (worst of inp 0.05, 0.125 and 0.2 V) and from operating-point decks of the same netlist at the worst input.
 
 ======= ================================================================= ========== ========== =====================================================
-attempt change from the previous one                                       gain tt    worst gain what decided it
+attempt change from the previous one                                      gain tt    worst gain what decided it
 ======= ================================================================= ========== ========== =====================================================
 1       plan sizes: wide-swing mirror (bottom gates on a, cascode gate     54.3 dB               cxa and cxb at 0.11 V, the bottom pair in triode
         vbnc from a long diode), second stage 30/0.25 um
@@ -66,7 +66,7 @@ attempt change from the previous one                                       gain 
                                                                                       fs_hot
 4       second stage 20/0.13 um, the highest threshold in the kit          62.5 dB    60.1 dB    gain met, but the a-side cascode of the wide-swing
                                                                                       sf_hot     mirror sits at 45 mV vds at tt, see below
-5       cascode mirror (bottom gates on the diode cxa, cascode gates on a)  62.6 dB    59.9 dB    systematic offset 0.2 mV at every corner, gain short
+5       cascode mirror (bottom gates on diode cxa, cascode gates on a)     62.6 dB    59.9 dB    systematic offset 0.2 mV at every corner, gain short
                                                                                       ss_hot     by 0.1 dB at the hot corners at out 0.2 V
 6       cascodes 160/1.5 um, pair 120/1 um, fold reference set to 100 uA   65.8 dB    63.1 dB    fold cascode in triode at ss_hot with out 0.2 V
                                                                                       sf_hot     (vds 0.15 V, knee 0.18 V), supply 0.87 mA
@@ -125,3 +125,25 @@ tail    58 fF        15 fF to vdd, 12 fF to tmid
 n1 carries 4.5 times the old estimate, but it is small against the second-stage gate and the cascode drains, and cxa and a carry 5 % of the bottom pair's 5 pF of gate. Against ``signoff sim ... --schematic`` on the same tree, the extracted core lowers the UGF by 1.6 % (67.5 to 66.4 MHz at ss_hot), the phase margin by 0.7 deg (72.7 to 72.0 deg at ff_cold) and the ss_hot settling moves from 58.5 to 57.9 ns. The DC rows do not move, since the extraction adds capacitance only.
 
 The pre-trim sigma read 0.72 mV on the schematic and 1.13 mV on the extracted core over the 20 samples at tt. The extracted netlist has one device a finger, so its samples draw other numbers. Over 80 samples at tt the two give 0.99 and 1.02 mV, so the difference is the scatter of a 20-sample sigma (about 16 %), not the layout.
+
+Open loop of the model
+----------------------
+
+The plan gives the model a dominant pole, the complex pair that current-buffer compensation leaves and one left-half-plane zero, and says that no right-half-plane zero appears. Fitted to the open-loop run at tt (inp 0.125 V, up to 2.5 times the UGF), that form left a pole in the right half plane, whatever the span of the fit. A rational fit with two zeros and four poles matched the run within 2.6 % to 200 MHz. It has the dominant pole at 37 kHz, a real pole at 59 MHz with a left-half-plane zero at 94 MHz, the complex pair at 369 MHz with a damping of 0.36, and a right-half-plane zero at 279 MHz. The same run with Cc 22 % larger moved the dominant pole to 30 kHz and left the 59 and 94 MHz pair and the 279 MHz zero in place (60 and 94 MHz, 276 MHz), so the zero is not the Miller capacitor's feedforward, and the real pole and zero behave as the doublet of the mirror side. The model takes this form (model/chatrim_model.py, OpenLoop). The right-half-plane zero sits at ten times the loop's 26 MHz crossover and costs about 5 deg of phase margin. Its origin was not traced further.
+
+Feedback factor of the loop
+---------------------------
+
+With the open loop above and a flat feedback factor of 0.25, the model settled in 32.1 ns at tt against 42.1 ns for the transistors (24 % short), and its phase margin of 74 deg missed the loop bench's 77 deg. The ratio of the loop bench's loop gain to the open-loop gain rises from 0.250 at 1 MHz to 0.29 between 40 and 80 MHz. Cf lifts the feedback factor above the loop's crossover because the tap's load is smaller than the divider's balance needs. Fitted with one zero and one pole up to 0.7 times the UGF (25 and 29 MHz at tt), the ratio gave 48.5 ns (15 % long), and the fit failed at ff_cold, where the ratio falls again above 60 MHz. Fitted up to the UGF with one zero and two poles (34 and 44 MHz, and a third pole at 609 MHz, at tt), it gives the model 77.0 deg against the loop bench's 77.4 deg at inp 0.125 V, and the settling figures of the model row. From the fitted doublet, about 0.24 pF of Cf instead of 0.34 pF would flatten the ratio, an estimate that was not run. The settling row is met at every corner with 92 ns to spare, so the divider was left as it is.
+
+The feedback factor is taken from the two bench runs because it can't be read inside the closed loop. There v(inm)/v(out) lags by 90 deg at 100 MHz, since inp couples into inm through the input pair's gate capacitance.
+
+Bias copies of unequal width
+----------------------------
+
+The model bench reads every device's current, and at tt the second-stage load carries 356 uA, not the 240 uA it was sized for. Its reference is 44 uA instead of 30 uA. The copy xnload (15 um by 2 um) runs with 0.68 V of drain voltage against the 0.36 V of the reference diode xnref (5 um by 2 um), which alone gives the tail's copy of the same width 12 % more current (11.2 uA). The rest of the excess comes from the width itself: at 15 um the kit's NMOS threshold sits lower than at 5 um, and the copy carries 3.9 times the current of a 5 um device beside it instead of 3 times. The tail runs at 112 uA for the same reason. Every row holds with these currents (supply 0.78 mA at tt against 1.5 mA), and the extra load current raises the second stage's slew rate, so the bias was left as it is. Copies built from 5 um fingers with their drains held near the diode's voltage would set the currents the sizing assumed. The figures come from an operating point of the model's block deck at tt, run by hand with device probes.
+
+Offset of the model against the samples
+---------------------------------------
+
+The model's pre-trim sigma at tt is 0.88 mV: 0.29 mV from the pair, 0.21 mV from the fold sources and 0.81 mV from the bottom mirror, whose gm is 3.2 times the pair's. The 20 samples of the pretrim bench give 1.13 mV and 80 samples gave 1.02 mV, so the model is 13 % low against the larger set, whose own sigma is uncertain by about 8 %. The terms that it leaves out were estimated below 0.06 mV each: the cascodes, whose threshold errors move only their sources, the second stage divided by the first stage's gain, and the kit's width and length errors of 4 nm and 2 nm on every finger.

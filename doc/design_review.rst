@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, again later from the plan and the specification alone, and a third time on the first complete circuit and the revised plan for the folded first stage. Each finding below names its failing case, the fix taken, and the bench or run that now covers it. Figures are from ``signoff run signoff/chatrim.toml`` with the core extracted from its layout, at the corners named, unless a cell says otherwise. Parts that are not built yet are on the pending list.
+The plan was reviewed before any circuit was built, again later from the plan and the specification alone, and a third time on the first complete circuit and the revised plan for the folded first stage. Each finding below names its failing case, the fix taken, and the bench or run that now covers it. Figures are from ``signoff run signoff/chatrim.toml`` with the core extracted from its layout, at the corners named, unless a cell says otherwise. Rows that are not met stand on the pending list.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - A search that keeps a bit while det keeps its sign truncates, leaving up to one LSB of residue, so about one part in five misses 0.6 mV at tt.
      - high
      - A half-LSB source in chatrim_trimdac (xpuh) joins the signed bus only in mission mode, so the fused code rounds.
-     - trim bench, offset_trimmed, 20 samples at tt: -0.28 to 0.27 mV. The logic bench with offsets just either side of a code boundary is pending.
+     - trim bench, offset_trimmed, 20 samples at tt: -0.30 to 0.29 mV. The logic bench (trim_logic, row logic_bench) sweeps the offset over 31.5 LSB either way in tenths of an LSB and 1 nV either side of every code boundary, and checks the code and the mission residue within half an LSB: 0 failures in 58,402 checks.
    * - R2
      - An offset referred to out = 0 V carries a Vth/A0 detector term of about 0.19 mV.
      - high
@@ -34,7 +34,7 @@ First review
      - A sign read before the opened loop has moved is wrong when start arrives just before an edge.
      - high
      - start is registered, that edge raises trim_en, and the sign is read one full clock later (rtl/chatrim_trim.sv).
-     - trim and function benches raise start 0.2 us before the edge at 11 us. The logic bench that holds det at its mission value for one clock is pending.
+     - trim and function benches raise start 0.2 us before the edge at 11 us. The logic bench holds det at its closed-loop value, of the wrong sign, until 1 us before the sign is read: 0 failures. The planted fault det_registered (det registered before the search uses it) gives 15,450 failures.
    * - R5
      - A long second-stage device at the load's density puts C1 at 1 to 3 pF and the UGF near 41 to 45 MHz at ss_hot.
      - high
@@ -87,7 +87,7 @@ Second review
      - A tester that holds start high after the search could restart it while the fuses are blown, and one that pulses start could drop trim_en in mid-search.
      - high
      - trim_en, code and code_out hold after the sixth decision while start stays high, a new search needs start seen low first, and a start dropped in mid-search does not abort it.
-     - trim and function benches hold start three clocks past done. The logic bench with a one-clock start and a held start is pending.
+     - trim and function benches hold start three clocks past done. The logic bench holds start 16 clocks past done while the fuses are blown one a clock, pulses start for exactly one clock, and resets in the middle of a search: 0 failures. The reset test (trim_reset, row logic_reset) finds no unknown output.
    * - S2
      - The gain is needed across the output range, but a single operating point reads it only at out = 0.5 V.
      - high
@@ -134,13 +134,13 @@ Review of the first circuit and of the folded stage
    * - L5
      - The output error over mismatch, with the divider's own mismatch outside the trim loop, is never measured.
      - medium
-     - Left to the model's gain-error term and the datasheet, which are not built yet.
-     - pending (model, datasheet).
+     - The model adds the divider's ratio mismatch (0.18 % sigma from the kit's rppd coefficients) and the loop-gain error (0.22 % at tt) to the trimmed offset of every part of its draw.
+     - model bench at every corner: 99th percentile of the worst output error 4.1 mV at tt, at most 4.2 mV; ``make trim-lot`` on 20 samples at tt with the divider sampled: every part passes, largest error 4.18 mV (datasheet, Output error over mismatch).
    * - L6
      - A part trimmed at 27 C drifts: -0.54 mV at 85 C with no mismatch in the first circuit.
      - medium
      - The cascode mirror keeps cxa equal to cxb, and the systematic offset is now 0.19, 0.11 and -0.01 mV at -40, 27 and 85 C. The half LSB still grows with temperature because gm1 falls while the DAC current does not.
-     - design note Systematic offset over temperature (-0.08, -0.21 and -0.38 mV at the pins with the 27 C code); the datasheet's drift figure is pending.
+     - design note Systematic offset over temperature (-0.08, -0.21 and -0.38 mV at the pins with the 27 C code); ``make trim-drift`` on 10 samples trimmed at 27 C: largest excursion 0.34 mV from -40 to 85 C, every part within 0.41 mV (datasheet, Offset drift).
    * - F1
      - The bottom NMOS pair at gm/ID 10 has no saturation margin with cx near 0.2 V.
      - high

@@ -1,0 +1,350 @@
+#!/usr/bin/env python3
+"""Draw the datasheet's curves and write its tables from a signoff run and the production targets.
+
+The PNG files under doc/plots and the tables doc/datasheet_characteristics.rst and
+doc/datasheet_model.rst are generated: rerun this script
+after `signoff run signoff/chatrim.toml` and `make trim-codes SAMPLE=0` instead of editing them.
+"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path[:0] = [os.path.join(ROOT, "benches"), os.path.join(ROOT, "model")]
+
+import chatrim_model as model  # noqa: E402
+import measure  # noqa: E402
+
+TWO_PI = 2 * math.pi
+SIZE = (6.4, 4.0)
+DPI = 90
+
+
+class PlotError(Exception):
+    pass
+
+
+def figures(path):
+    """'name = number' lines of a log, every name once."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: missing")
+    found = {}
+    for line in open(path):
+        name, equals, value = line.partition(" = ")
+        if equals:
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                raise PlotError(f"{path}: {name.strip()} is not a number") from None
+    return found
+
+
+def model_parts(values):
+    loop = model.OpenLoop(
+        a0=10 ** (values["a0_db"] / 20), p1=TWO_PI * values["p1_khz"] * 1e3,
+        pm=TWO_PI * values["mirror_pole_mhz"] * 1e6, zm=TWO_PI * values["mirror_zero_mhz"] * 1e6,
+        wn=TWO_PI * values["pair_mhz"] * 1e6, zeta=values["pair_zeta"], zr=TWO_PI * values["rhp_zero_mhz"] * 1e6)
+    divider = model.Divider(beta0=values["beta0"], zb=TWO_PI * values["divider_zero_mhz"] * 1e6,
+                            pb=TWO_PI * values["divider_pole_mhz"] * 1e6, ps=TWO_PI * values["high_pole_mhz"] * 1e6)
+    return loop.check(), divider.check()
+
+
+def bode(axes_gain, axes_phase, freq, response, label, style="-"):
+    axes_gain.semilogx(freq, 20 * np.log10(np.abs(response)), style, label=label)
+    axes_phase.semilogx(freq, np.degrees(np.unwrap(np.angle(response))), style, label=label)
+
+
+def save(figure, folder, name):
+    figure.tight_layout()
+    path = os.path.join(folder, name)
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def open_loop_plot(spec, values, folder):
+    table = measure.read_table(os.path.join(spec, "openloop", "tt", "openloop_125mv"),
+                               ["frequency", "gain.re", "gain.im"])
+    freq = table["frequency"]
+    loop, _ = model_parts(values)
+    figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    bode(gain, phase, freq, measure.complex_column(table, "gain"), "transistors, extracted core")
+    band = freq <= 1e9
+    bode(gain, phase, freq[band], loop(2j * np.pi * freq[band]), "model", "--")
+    gain.set_ylabel("gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.set_title("Open loop at tt, inp 0.125 V, 2 pF load")
+    gain.axhline(0, color="grey", linewidth=0.5)
+    gain.legend()
+    gain.grid(True, which="both", linewidth=0.3)
+    phase.grid(True, which="both", linewidth=0.3)
+    save(figure, folder, "open_loop.png")
+
+
+def loop_gain_plot(spec, values, folder):
+    base = os.path.join(spec, "loop", "tt")
+    voltage = measure.read_table(os.path.join(base, "loop_v_125mv"), ["frequency", "vf.re", "vf.im", "vb.re", "vb.im"])
+    current = measure.read_table(os.path.join(base, "loop_i_125mv"), ["frequency", "if.re", "if.im", "ib.re", "ib.im"])
+    freq = voltage["frequency"]
+    measured = measure.tian_loop_gain(
+        (measure.complex_column(voltage, "vf"), measure.complex_column(voltage, "vb")),
+        (measure.complex_column(current, "if"), measure.complex_column(current, "ib")))
+    loop, divider = model_parts(values)
+    band = freq <= 1e9
+    predicted = divider(2j * np.pi * freq[band]) * loop(2j * np.pi * freq[band])
+    figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    bode(gain, phase, freq, measured, "transistors, extracted core")
+    bode(gain, phase, freq[band], predicted, "model", "--")
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.set_title("Loop gain with the divider closed at tt, inp 0.125 V")
+    gain.axhline(0, color="grey", linewidth=0.5)
+    phase.axhline(-180, color="grey", linewidth=0.5)
+    gain.legend()
+    gain.grid(True, which="both", linewidth=0.3)
+    phase.grid(True, which="both", linewidth=0.3)
+    save(figure, folder, "loop_gain.png")
+
+
+def step_plot(spec, values, folder, corners):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in corners:
+        table = measure.read_table(os.path.join(spec, "step", corner, "step"), ["time", "v(out)"])
+        window = (table["time"] >= 0.98e-6) & (table["time"] <= 1.12e-6)
+        axes.plot((table["time"][window] - 1e-6) * 1e9, table["v(out)"][window], label=f"transistors, {corner}")
+    loop, divider = model_parts(values)
+    times = np.linspace(0, 120e-9, 1201)
+    response, final = model.step_response(loop, divider, times)
+    start = 0.3
+    axes.plot(times * 1e9, start + 0.4 * response / final, "--", label="model, tt")
+    axes.set_xlabel("time after the input edge (ns)")
+    axes.set_ylabel("out (V)")
+    axes.set_title("Closed-loop step, 0.3 to 0.7 V into 2 pF")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    save(figure, folder, "step.png")
+
+
+def read_codes(path):
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: missing, run make trim-codes SAMPLE=0")
+    rows = []
+    for line in open(path):
+        words = line.split()
+        if len(words) == 3 and words[0] in ("0", "1"):
+            rows.append((int(words[0]), int(words[1]), float(words[2])))
+    if len(rows) != 64:
+        raise PlotError(f"{path}: {len(rows)} codes, expected 64")
+    return rows
+
+
+def code_plot(path, folder):
+    rows = read_codes(path)
+    figure, axes = plt.subplots(figsize=SIZE)
+    for sign, marker, label in ((0, "o", "sign 0"), (1, "s", "sign 1")):
+        points = sorted((magnitude if sign == 0 else -magnitude, offset) for s, magnitude, offset in rows if s == sign)
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker, markersize=3, label=label)
+    axes.set_xlabel("fuse code (sign 1 drawn negative)")
+    axes.set_ylabel("offset at the pins (mV)")
+    axes.set_title("Offset against the fuse code, mission mode, tt without mismatch")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    save(figure, folder, "offset_code.png")
+
+
+def sample_figures(spec, bench, corner, name):
+    values = []
+    folders = sorted(f for f in os.listdir(os.path.join(spec, bench)) if f.startswith(f"{corner}_sample_"))
+    for sample in folders:
+        values.append(figures(os.path.join(spec, bench, sample, "post.log"))[name])
+    if not values:
+        raise PlotError(f"no samples of {bench} at {corner}")
+    return np.array(values)
+
+
+def histogram_plot(spec, values, folder):
+    pretrim = sample_figures(spec, "pretrim", "tt", "offset_mv")
+    trimmed = sample_figures(spec, "trim", "tt", "offset_mv")
+    _, residue, _, _ = model.posttrim_draw(200000, 20261225, values["systematic_mv"] * 1e-3,
+                                           values["offset_sigma_mv"] * 1e-3, values["lsb_mv"] * 1e-3,
+                                           values["dac_atom_sigma_pct"] / 100, values["dac_atom_sigma_pct"] / 100)
+    figure, (before, after) = plt.subplots(1, 2, figsize=SIZE)
+    before.hist(pretrim, bins=np.linspace(-4, 4, 17), density=True, alpha=0.6,
+                label=f"{len(pretrim)} transistor samples")
+    axis = np.linspace(-4, 4, 200)
+    sigma = values["offset_sigma_mv"]
+    before.plot(axis, np.exp(-0.5 * ((axis - values["systematic_mv"]) / sigma) ** 2) / (sigma * math.sqrt(TWO_PI)),
+                "--", label="model")
+    before.set_xlabel("pre-trim offset (mV)")
+    before.set_title("Before trim, tt")
+    before.legend(fontsize=7)
+    after.hist(residue * 1e3, bins=np.linspace(-0.6, 0.6, 25), density=True, alpha=0.4, label="model, 200,000 parts")
+    after.hist(trimmed, bins=np.linspace(-0.6, 0.6, 25), density=True, alpha=0.6,
+               label=f"{len(trimmed)} transistor samples")
+    after.set_xlabel("trimmed offset (mV)")
+    after.set_title("After trim, tt")
+    after.legend(fontsize=7)
+    save(figure, folder, "offset_histograms.png")
+
+
+def noise_plot(spec, values, folder):
+    table = measure.read_table(os.path.join(spec, "noise", "tt", "noise"), ["frequency", "inoise_spectrum"])
+    freq = table["frequency"]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.loglog(freq, table["inoise_spectrum"] * 1e9, label=".noise, extracted core")
+    axes.loglog(freq, model.noise_density(freq, values["noise_white_nv"], values["noise_corner_khz"] * 1e3), "--",
+                label="model fit")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.set_title("Input-referred noise in closed loop at tt, estimate from .noise")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend()
+    save(figure, folder, "noise.png")
+
+
+# tables
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
+
+# row, parameter, condition, unit, digits
+CHARACTERISTICS = [
+    ("dc_gain", "Open-loop DC gain", "worst of inp 0.05, 0.125, 0.2 V, 2 pF", "dB", 3),
+    ("ugf", "Unity-gain frequency", "open loop, 2 pF and divider", "MHz", 3),
+    ("phase_margin", "Phase margin", "gain of 4 closed, 2 pF", "deg", 3),
+    ("settling", "Settling to 0.1 %", "0.3 to 0.7 V output step and back", "ns", 3),
+    ("function", "Output error after trim", "out - 4 inp at 0.05, 0.125, 0.2 V", "mV", 3),
+    ("offset_trimmed", "Offset after trim", "20 mismatch samples at tt", "mV", 3),
+    ("offset_pretrim", "Offset before trim, sigma", "20 mismatch samples", "mV", 3),
+    ("trim_range_pos", "Trim range, positive", "full positive code", "mV", 3),
+    ("trim_range_neg", "Trim range, negative", "full negative code", "mV", 3),
+    ("supply_current", "Supply current", "mission mode, tt, 1.2 V, 27 C", "mA", 3),
+    ("input_noise", "Input noise density", "1 MHz, closed loop, from .noise", "nV/rtHz", 3),
+    ("psrr", "Supply rejection", "1 MHz", "dB", 3),
+    ("pair_margin", "Input pair headroom", "inp 0.05 V, above the knee", "V", 2),
+    ("load_margin", "Output headroom", "out 0.8 V, above the load's knee", "V", 2),
+]
+
+# model figure, transistor row (or model figure of the transistor run), label, unit
+AGAINST = [
+    ("ugf_mhz", "ugf", "UGF", "MHz"),
+    ("phase_margin_deg", "phase_margin", "phase margin", "deg"),
+    ("settle_ns", "transistor_settle_ns", "settling", "ns"),
+    ("noise_nv", "input_noise", "noise at 1 MHz", "nV/rtHz"),
+    ("offset_sigma_mv", "offset_pretrim", "pre-trim sigma", "mV"),
+    ("error_mv", "function", "output error", "mV"),
+]
+
+
+def read_values(path):
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: missing")
+    values = {}
+    with open(path) as handle:
+        for entry in csv.DictReader(handle):
+            try:
+                values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+            except (KeyError, ValueError):
+                raise PlotError(f"{path}: unreadable line {entry}") from None
+    return values
+
+
+def number(value, digits):
+    return f"{value:.{digits}g}"
+
+
+def characteristics_table(values):
+    lines = [".. list-table:: Electrical characteristics",
+             "   :header-rows: 1", "",
+             "   * - Parameter", "     - Condition", "     - Min", "     - Typ", "     - Max", "     - Unit",
+             "     - Corners"]
+    for row, parameter, condition, unit, digits in CHARACTERISTICS:
+        if row not in values:
+            raise PlotError(f"row {row} is not in the run's values")
+        entries = values[row]
+        numbers = [value for _, value in entries]
+        typical = [value for where, value in entries if re.split("[ ,]", where)[0] == "tt"]
+        corners = sorted({re.split("[ ,]", where)[0] for where, _ in entries}, key=CORNERS.index)
+        lines += [f"   * - {parameter}", f"     - {condition}", f"     - {number(min(numbers), digits)}",
+                  f"     - {number(typical[0], digits) if len(typical) == 1 else '-'}",
+                  f"     - {number(max(numbers), digits)}", f"     - {unit}",
+                  f"     - {len(corners) if len(corners) > 1 else corners[0]}"]
+    return "\n".join(lines)
+
+
+def model_table(spec, values):
+    models = {corner: figures(os.path.join(spec, "model", corner, "command.log")) for corner in CORNERS}
+    rows = {row: dict(entries) for row, entries in values.items()}
+    lines = [".. list-table:: Model against transistors (model / transistors)",
+             "   :header-rows: 1", "",
+             "   * - Corner"] + [f"     - {label} ({unit})" for _, _, label, unit in AGAINST]
+    for corner in CORNERS:
+        lines.append(f"   * - {corner}")
+        for figure, reference, _, _ in AGAINST:
+            mine = models[corner][figure]
+            if reference in models[corner]:
+                theirs = models[corner][reference]
+            elif reference == "offset_pretrim":
+                theirs = next((value for where, value in values[reference] if re.split("[ ,]", where)[0] == corner),
+                              None)
+            else:
+                theirs = rows[reference][corner]
+            lines.append(f"     - {number(mine, 3)} / {number(theirs, 3) if theirs is not None else '-'}")
+    lines += ["", ".. list-table:: Model figures of the trim and the gain error", "   :header-rows: 1", "",
+              "   * - Corner", "     - LSB (mV)", "     - post-trim sigma (mV)", "     - largest post-trim (mV)",
+              "     - within 0.6 mV (%)", "     - loop gain error (%)", "     - output error, 99th percentile (mV)"]
+    for corner in CORNERS:
+        m = models[corner]
+        lines += [f"   * - {corner}", f"     - {number(m['lsb_mv'], 3)}", f"     - {number(m['posttrim_sigma_mv'], 3)}",
+                  f"     - {number(m['posttrim_max_mv'], 3)}", f"     - {number(m['posttrim_yield_pct'], 6)}",
+                  f"     - {number(m['gain_error_loop_pct'], 3)}", f"     - {number(m['error_p99_mv'], 3)}"]
+    return "\n".join(lines)
+
+
+def write_tables(spec, folder):
+    values = read_values(os.path.join(spec, "values.csv"))
+    stamp = ".. generated by doc/datasheet_figures.py from build/signoff/chatrim, do not edit\n\n"
+    for name, text in (("datasheet_characteristics.rst", characteristics_table(values)),
+                       ("datasheet_model.rst", model_table(spec, values))):
+        path = os.path.join(folder, name)
+        with open(path, "w") as handle:
+            handle.write(stamp + text + "\n")
+        print(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "chatrim"))
+    parser.add_argument("--codes", default=os.path.join(ROOT, "build", "production", "codes_tt_sample_0.txt"))
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc", "plots"))
+    args = parser.parse_args(argv)
+    spec = os.path.join(args.run, "spec")
+    os.makedirs(args.out, exist_ok=True)
+    try:
+        values = figures(os.path.join(spec, "model", "tt", "command.log"))
+        open_loop_plot(spec, values, args.out)
+        loop_gain_plot(spec, values, args.out)
+        step_plot(spec, values, args.out, ["tt", "ss_hot"])
+        code_plot(args.codes, args.out)
+        histogram_plot(spec, values, args.out)
+        noise_plot(spec, values, args.out)
+        write_tables(spec, os.path.join(ROOT, "doc"))
+    except (PlotError, measure.MeasureError, model.ModelError, KeyError) as error:
+        print(f"datasheet plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,6 +1,6 @@
 # chatrim
 
-chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG13G2 low-voltage devices at 1.2 V. It is closed in a non-inverting gain of 4 by an rppd divider and drives the 2 pF hold capacitor of a sampler, with inputs from 0.05 to 0.2 V and outputs from 0.2 to 0.8 V. The first stage is a PMOS pair folded into a cascoded NMOS mirror, and the second stage is an NMOS common source. The second stage is compensated by a current buffer: the 1.2 pF Miller capacitor returns into the source of the output-side NMOS cascode, so no right-half-plane zero appears. A 6-bit sign-magnitude current DAC injects its correction into the same low-impedance cascode sources. Its code is found on the tester by a six-clock successive-approximation search in SystemVerilog and is then held in fuses.
+chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG13G2 low-voltage devices at 1.2 V. It is closed in a non-inverting gain of 4 by an rppd divider and drives the 2 pF hold capacitor of a sampler, with inputs from 0.05 to 0.2 V and outputs from 0.2 to 0.8 V. The first stage is a PMOS pair folded into a cascoded NMOS mirror, and the second stage is an NMOS common source. The second stage is compensated by a current buffer: the 1.2 pF Miller capacitor returns into the source of the output-side NMOS cascode. A 6-bit sign-magnitude current DAC injects its correction into the same low-impedance cascode sources. Its code is found on the tester by a six-clock successive-approximation search in SystemVerilog and is then held in fuses.
 
 ```
  ibias 10 uA ──► bias ──► tail, fold, cascode, load and DAC gate voltages
@@ -21,7 +21,7 @@ chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG1
 
 ## Results
 
-Every figure below comes from `signoff run signoff/chatrim.toml` on the tree of commit e7dd47d, where the core (both stages and Cc) is extracted from its layout with its wiring capacitance and the other blocks are schematics with estimated wire loads. signoff labels such rows "on the schematic" because the benches also hold the schematic blocks. The configuration runs the four corners of the specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 C), a fast and hot corner at 1.08 V (ff_hot, kept from the crossings), and four skewed corners (sf and fs at 1.08 V, -40 and 85 C). No figure comes from the model yet.
+Every figure below comes from `signoff run signoff/chatrim.toml` on the tree of commit 2d07e57, where the core (both stages and Cc) is extracted from its layout with its wiring capacitance and the other blocks are schematics with estimated wire loads. signoff labels such rows "on the schematic" because the benches also hold the schematic blocks. The configuration runs the four corners of the specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 C), a fast and hot corner at 1.08 V (ff_hot, kept from the crossings), and four skewed corners (sf and fs at 1.08 V, -40 and 85 C). The model's figures are marked as such. The datasheet, doc/datasheet.rst, gives every row's minimum, typical and maximum and the curves.
 
 | Row | Limit | Worst | Where | Design goal | Status |
 |---|---|---|---|---|---|
@@ -42,8 +42,13 @@ Every figure below comes from `signoff run signoff/chatrim.toml` on the tree of 
 | second-stage load headroom at out 0.8 V (own row) | at least 0.05 V | 0.071 V | ff_hot | | met |
 | input noise at 1 MHz (stretch, .noise estimate) | at most 12 nV/rtHz | 17.5 at tt, 20.4 worst | ss_hot | | missed, printed only |
 | supply rejection at 1 MHz (stretch) | at least 40 dB | 47.8 dB at tt, 46.0 dB worst | ss_hot | | met, printed only |
-| model settling against the transistors | within 15 % | not built | | | pending |
-| trim logic bench, reset test and flow | | not built | | | pending |
+| model 0.1 % settling against the transistor step | within 15 % | 1.78 % at tt (0.63 to 5.25 % over the corners, printed only) | tt | | met |
+| model, parts within 0.6 mV after trim, 200,000 drawn (own row) | at least 99.9 % | 100 % | every corner | | met |
+| trim logic bench, failed checks | 0 | 0 of 58,402 | Icarus | | met |
+| reset test, unknown outputs | 0 | 0 | Icarus | | met |
+| flow, router violations | 0 | 0 | routed at 50 MHz | | met |
+| flow, setup slack with 5 % derate | at least 0 | 9.57 ns slow, 9.82 ns fast | slow library | | met |
+| flow, hold slack with 5 % derate | at least 0 | 0.36 ns slow, 0.15 ns fast | fast library | | met |
 
 The 20-sample sigma of the pre-trim offset scatters by about 16 %: 80 samples at tt gave 0.99 mV on the schematic and 1.02 mV with the core extracted. The gain goal is missed at out 0.2 V, where the second-stage device sits at its knee (doc/design_notes.rst, Folded first stage).
 
@@ -51,7 +56,7 @@ The core configuration, `signoff run signoff/chatrim_core.toml`, draws the core,
 
 ## Set-up
 
-The project needs the machine's ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and gdstk, the Python in `PYTHON_EXE` with KLayout's module and gdstk (the layout script takes the kit's MIM PCell from it), and the sign-off command `signoff`. signoff judges every row of the specification, the layout's DRC and LVS, and the planted faults. Only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with the OpenROAD and Yosys that it calls, Python 3 with NumPy, pytest and gdstk, the Python in `PYTHON_EXE` with KLayout's module and gdstk (the layout script takes the kit's MIM PCell from it), and the sign-off command `signoff`. The datasheet's script also needs matplotlib, which CI does not install because CI does not draw the curves. signoff judges every row of the specification, the layout's DRC and LVS, and the planted faults. Only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make main    # the whole circuit at tt with the trim logic: power-up, search, mission mode at 0.05, 0.125 and 0.2 V
@@ -60,13 +65,21 @@ make test    # the core's layout, pytest, the own rule check, then signoff run o
 
 `make main` prints the trim code, the input offset at the pins in mission mode, and the output at each of the three inputs. `make test` builds the co-simulation image of the trim logic (`make rtl`) and the core's GDS (`make layout`) first. `make kit-rules` measures LU.b and the wide-metal spacing rules on the drawn core, `make crossings` runs the short benches at the crossings of the ranges and rewrites doc/crossings.rst, and `make sizing` regenerates the gm/ID tables in `sizing/tables`.
 
+| Target | Action |
+|---|---|
+| `make logic-bench`, `make logic-reset` | the trim logic's self-checking testbench and its reset test in Icarus |
+| `make flow` | the trim logic through the stock OpenROAD flow, timed at the slow and fast libraries |
+| `make trim`, `make trim-verify`, `make trim-lot` | the production trim on a simulated part or a lot (section Production trim) |
+| `make trim-drift`, `make trim-codes` | offset of trimmed parts over temperature, and offset against every code |
+| `python3 doc/datasheet_figures.py` | the datasheet's curves and tables from build/signoff/chatrim and build/production |
+
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| bias | spice/chatrim_bias.spice | 10 uA reference diode, NMOS copies, wide-swing tail and fold references, cascode gate diodes, a 30 uA load reference and the DAC reference |
+| bias | spice/chatrim_bias.spice | 10 uA reference diode, NMOS copies, wide-swing tail and fold references, cascode gate diodes, the load reference (44 uA at tt) and the DAC reference |
 | input stage | spice/chatrim_stage1.spice | 100 uA cascoded PMOS tail, PMOS pair 120 um by 1 um with bulks at vdd, 100 uA cascoded PMOS fold sources, NMOS cascode mirror (240 um by 2 um bottom pair, 200 um by 1.5 um cascodes) |
-| second stage | spice/chatrim_stage2.spice | NMOS common source 30 um by 0.13 um, one 288 um by 1 um PMOS load at 240 uA |
+| second stage | spice/chatrim_stage2.spice | NMOS common source 30 um by 0.13 um, one 288 um by 1 um PMOS load, 356 uA at tt (sized for 240 uA, see the design notes, Bias copies of unequal width) |
 | core | spice/chatrim_core.spice | both stages and the 1.2 pF Cc, top plate on out and bottom plate on cxb |
 | trim DAC | spice/chatrim_trimdac.spice | binary sources of 2 to 32 atoms (one LSB is two atoms of 0.27 uA), a one-atom half LSB in mission mode, NMOS steering |
 | switch | spice/chatrim_switch.spice | three transmission gates, the mode inverter, the detector park device and the inverter pair |
@@ -75,6 +88,10 @@ make test    # the core's layout, pytest, the own rule check, then signoff run o
 | top | spice/chatrim.spice | chatrim_amp with fb tied to tap |
 | core layout | layout/chatrim_core.py | gdstk script that draws chatrim_core from the netlist's sizes |
 | trim logic | rtl/chatrim_trim.sv | search, code register, fuse multiplexer (see rtl/README.rst) |
+| logic benches | benches/logic/ | self-checking testbench around a model of the amplifier and detector, reset test |
+| flow | flow/ | OpenROAD-flow-scripts configuration, constraints and the script that times the routed block |
+| model | model/ | the model's equations, its block decks and its bench |
+| production | production/ | the tester sequence on a simulated part and its deck templates |
 
 ## Layout
 
@@ -116,8 +133,38 @@ Each bench is a plain ngspice deck under `benches/`, with inp driven through 1 k
 | trim | offset_trimmed | transient with the logic, 20 mismatch samples |
 | function | function_typ, function | transient with the logic, then the three mission inputs |
 | noise, psrr | stretch rows | .noise and AC in closed loop |
+| model (command) | model_settling, model_posttrim_yield, model_settling_corners | block runs, fit, model figures and its own transistor step, every corner |
+| trim_logic, trim_reset (command) | logic_bench, logic_reset | Icarus, no corner |
+| trim_flow (command) | flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | OpenROAD flow and OpenSTA, no analog corner |
 
 Design failures met on the way, with their causes and fixes, are in doc/design_notes.rst, the review findings with the run that covers each are in doc/design_review.rst, and the figures at the crossings of the ranges are in doc/crossings.rst.
+
+## Model
+
+`model/chatrim_model.py` holds the model's equations: the open loop with its dominant pole, the non-dominant complex pair of the current buffer, the mirror side's doublet and a right-half-plane zero near 280 MHz, the divider's feedback factor with its doublet, the closed-loop step and its 0.1 % settling time, slew from the tail, fold and load currents, gain error from the loop gain and from the divider's ratio and its mismatch, noise as a white level and a 1/f corner, and the offset from the devices' areas and the kit's mismatch coefficients through the gm ratios of the folded stage. The trim part of the model runs the search on 200,000 drawn parts with the DAC's own atom mismatch and adds the half LSB of mission mode.
+
+The command bench `model` (model/model_bench.py) takes the model's parameters at each corner from its own block runs on the netlist that signoff hands it, with the core extracted: device operating points read through the flattened core netlist, the open loop at three inputs, the loop gain, .noise, and the offset at the four end codes. It fits the open loop and the feedback factor, runs its own transistor step, and prints the model's figures beside the transistors' settle time. At tt the model settles in 42.9 ns against the transistors' 42.1 ns. The design notes (Open loop of the model, Feedback factor of the loop) report where the runs refuted the plan's form of the model: the open loop has a right-half-plane zero, and Cf lifts the feedback factor above the crossover.
+
+## Trim logic verification
+
+`benches/logic/trim_logic_tb.sv` runs chatrim_trim at the 50 kHz tester clock around `benches/logic/chatrim_amp_model.sv`, a model of the amplifier and detector in whole nanovolts (0.645 mV LSB, the half LSB of mission mode, det settling 12 us after a code change). It checks every search edge by edge against a code computed in closed form: offsets over 31.5 LSB either way in steps of a tenth of an LSB and 1 nV either side of every code boundary, offsets beyond full scale, det held at its closed-loop value until just before the sign is read, start held 16 clocks past done and pulsed for one clock, reset at four points of a search, and all 64 fuse codes in mission mode. It prints `failures = N`, and a run that stops early prints no such line. `benches/logic/trim_reset_tb.sv` drives every input unknown or floating around reset and counts unknown outputs after it. The planted fault `tests/faults/det_registered.patch` registers det before the search uses it, which gives 15,450 failed checks.
+
+## Production trim
+
+The offset of every part is trimmed on the tester by the trim logic's own search, and the code is then blown into the fuses. `production/tester.py` runs this sequence on a simulated part, chosen by a corner of `signoff/chatrim.toml` and a mismatch seed numbered as signoff numbers its samples (sample 0 is the part without mismatch). The core is taken from its extracted netlist once the GDS exists, and every run prints which netlist it used. A seed draws mismatch in the order of the deck's instances, so the templates keep the benches' order. A search that ends at full scale (magnitude 31) is reported as out of range and is not trimmed. The pins and their timing are given in the datasheet (Trim procedure).
+
+| Variable | Default | Meaning |
+|---|---|---|
+| CORNER | tt | corner name from `signoff/chatrim.toml` |
+| SAMPLE | 1 | mismatch seed, 0 for none |
+| SAMPLES | 20 | parts in a lot |
+| JOBS | 2 | ngspice runs at once, at most 2 |
+| TEMPS | -40,85 | temperatures at which `make trim-drift` reads the fused parts |
+| CORE | auto | `extracted`, `schematic`, or auto (extracted when available) |
+| PRODUCTION_DIR | build/production | run folders, code files and tables |
+| CODE_FILE | PRODUCTION_DIR/CORNER_sample_SAMPLE/fuse_code.txt | fuse code written by `make trim` and read by `make trim-verify` |
+
+`make trim` exits with 0 for a trimmed part and 1 for one out of range, `make trim-verify` with 0 when the offset is within 0.6 mV and the output error at most 6 mV and 1 otherwise, and every target exits with 2 on an ngspice error or an unreadable table. On samples 1 to 4 at tt the codes and offsets equal those of the trim bench to every printed digit.
 
 ## Trim logic flow
 
