@@ -13,11 +13,7 @@ import os
 import re
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [os.path.join(ROOT, "benches"), os.path.join(ROOT, "model")]
@@ -26,12 +22,23 @@ import chatrim_model as model  # noqa: E402
 import measure  # noqa: E402
 
 TWO_PI = 2 * math.pi
+plt = None
 SIZE = (6.4, 4.0)
 DPI = 90
 
 
 class PlotError(Exception):
     pass
+
+
+def pyplot():
+    """matplotlib, loaded only to draw, so that the readers and tables need numpy alone."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+
+    return matplotlib.pyplot
 
 
 def figures(path):
@@ -331,6 +338,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     spec = os.path.join(args.run, "spec")
     os.makedirs(args.out, exist_ok=True)
+    global plt
+    plt = pyplot()
     try:
         values = figures(os.path.join(spec, "model", "tt", "command.log"))
         open_loop_plot(spec, values, args.out)

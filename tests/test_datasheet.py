@@ -1,0 +1,69 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+
+import datasheet_figures as datasheet  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
+
+
+def table_rows(text):
+    lines = text.splitlines()
+    rows, current = {}, None
+    for line in lines:
+        if line.startswith("   * - "):
+            current = [line[7:]]
+            rows[current[0]] = current
+        elif line.startswith("     - ") and current is not None:
+            current.append(line[7:])
+    return rows
+
+
+@pytest.mark.parametrize("name", ["values.csv", "values_reversed.csv"])
+def test_characteristics_take_min_typ_max_in_either_order(name):
+    rows = table_rows(datasheet.characteristics_table(datasheet.read_values(os.path.join(CASES, name))))
+    gain = rows["Open-loop DC gain"]
+    assert gain[2:5] == ["10", "10", "18"]
+    assert gain[6] == "9"
+    trimmed = rows["Offset after trim"]
+    assert trimmed[2:5] == ["-0.3", "-", "0.27"]
+    assert trimmed[6] == "tt"
+    sigma = rows["Offset before trim, sigma"]
+    assert sigma[2:5] == ["1", "1.1", "1.3"]
+    negative = rows["Trim range, negative"]
+    assert negative[2] == "-15.9" and negative[4] == "-14"
+
+
+def test_garbled_values_fail():
+    with pytest.raises(datasheet.PlotError):
+        datasheet.read_values(os.path.join(CASES, "values_garbled.csv"))
+
+
+def test_missing_row_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ndc_gain,tt,65,dB,schematic\n")
+    with pytest.raises(datasheet.PlotError):
+        datasheet.characteristics_table(datasheet.read_values(str(path)))
+
+
+def test_codes_are_read_with_both_zero_codes():
+    rows = datasheet.read_codes(os.path.join(CASES, "codes.txt"))
+    by_code = {(sign, magnitude): offset for sign, magnitude, offset in rows}
+    assert by_code[(0, 0)] == pytest.approx(0.625)
+    assert by_code[(1, 0)] == pytest.approx(-0.025)
+
+
+def test_short_code_table_fails():
+    with pytest.raises(datasheet.PlotError):
+        datasheet.read_codes(os.path.join(CASES, "codes_short.txt"))
+
+
+def test_model_log_garbled_or_missing_fails():
+    with pytest.raises(datasheet.PlotError):
+        datasheet.figures(os.path.join(CASES, "model_garbled.log"))
+    with pytest.raises(datasheet.PlotError):
+        datasheet.figures(os.path.join(CASES, "no_such.log"))
