@@ -151,7 +151,32 @@ The command bench `model` (model/model_bench.py) takes the model's parameters at
 
 ## Production trim
 
-The offset of every part is trimmed on the tester by the trim logic's own search, and the code is then blown into the fuses. `production/tester.py` runs this sequence on a simulated part, chosen by a corner of `signoff/chatrim.toml` and a mismatch seed numbered as signoff numbers its samples (sample 0 is the part without mismatch). The core is taken from its extracted netlist once the GDS exists, and every run prints which netlist it used. A seed draws mismatch in the order of the deck's instances, so the templates keep the benches' order. A search that ends at full scale (magnitude 31) is reported as out of range and is not trimmed. The pins and their timing are given in the datasheet (Trim procedure).
+The offset of every part is trimmed on the tester by the trim logic's own search, and the code is then blown into the fuses. `production/tester.py` runs this sequence on a simulated part, chosen by a corner of `signoff/chatrim.toml` and a mismatch seed numbered as signoff numbers its samples (sample 0 is the part without mismatch). The core is taken from its extracted netlist once the GDS exists, and every run prints which netlist it used. A seed draws mismatch in the order of the deck's instances, so the templates keep the benches' order. A search that ends at full scale (magnitude 31) is reported as out of range and is not trimmed.
+
+The tester first trims the part. The search takes one decision a clock, as rtl/README.rst (Search sequence) gives it, and code_out is read while start is still held, which is when the fuses are blown.
+
+| Pin | Tester action | Time |
+|---|---|---|
+| vdd | ramp from 0 V to the corner's supply | 0 to 5 us |
+| ibias | 10 uA into the IP | from 0 |
+| rst_n | held low, then released | released at 10.5 us |
+| clk | 50 kHz, 1 ns edges | first rising edge at 11 us |
+| start | driven high | from 10.8 us until code_out is read |
+| inp | 0.125 V through 1 kOhm | throughout |
+| out | 2 pF to vss | throughout |
+| trim_en (inside the IP) | rises | 31 us |
+| done | read | rises at 151 us |
+| code_out[5:0] | read, fuses blown | from 201 us, start still high |
+
+Then the part is checked in mission mode with the blown code on fuse_code and start held low. The offset is read as v(inp) - v(inm) at inp 0.125 V, and the output error as out - 4 x inp at 0.05, 0.125 and 0.2 V. The part passes with an offset within 0.6 mV and an error of at most 6 mV, the limits of the rows offset_trimmed and function.
+
+| Pin | Tester action | Time |
+|---|---|---|
+| vdd, ibias, rst_n, clk | as in the trim | as in the trim |
+| start | held low | throughout |
+| fuse_code[5:0] | the blown code | from 0 |
+| inp | 0.125 V, then 0.05 V, then 0.2 V, through 1 kOhm | steps at 40 and 55 us |
+| inp, inm, out | read | at 39.9, 54.9 and 69.9 us |
 
 | Variable | Default | Meaning |
 |---|---|---|
