@@ -41,19 +41,18 @@ def pyplot():
     return matplotlib.pyplot
 
 
-def figures(path):
-    """'name = number' lines of a log, every name once."""
-    if not os.path.isfile(path):
-        raise PlotError(f"{path}: missing")
-    found = {}
-    for line in open(path):
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                found[name.strip()] = float(value)
-            except ValueError:
-                raise PlotError(f"{path}: {name.strip()} is not a number") from None
-    return found
+# figures that the model bench prints and the datasheet uses
+MODEL_FIGURES = [
+    "a0_db", "p1_khz", "mirror_pole_mhz", "mirror_zero_mhz", "pair_mhz", "pair_zeta", "rhp_zero_mhz", "beta0",
+    "divider_zero_mhz", "divider_pole_mhz", "high_pole_mhz", "ugf_mhz", "phase_margin_deg", "settle_ns",
+    "transistor_settle_ns", "noise_white_nv", "noise_corner_khz", "noise_nv", "offset_sigma_mv", "systematic_mv",
+    "lsb_mv", "dac_atom_sigma_pct", "posttrim_sigma_mv", "posttrim_max_mv", "posttrim_yield_pct",
+    "gain_error_loop_pct", "error_mv", "error_p99_mv",
+]
+
+
+def model_figures(spec, corner):
+    return measure.read_figures(os.path.join(spec, "model", corner, "command.log"), MODEL_FIGURES)
 
 
 def model_parts(values):
@@ -66,9 +65,24 @@ def model_parts(values):
     return loop.check(), divider.check()
 
 
-def bode(axes_gain, axes_phase, freq, response, label, style="-"):
-    axes_gain.semilogx(freq, 20 * np.log10(np.abs(response)), style, label=label)
-    axes_phase.semilogx(freq, np.degrees(np.unwrap(np.angle(response))), style, label=label)
+def bode_figure(folder, name, title, label, transistors, predicted, phase_line=None):
+    """Gain and phase of the transistors' run and of the model, each given as (freq, response)."""
+    figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    for (freq, response), style, legend in ((transistors, "-", "transistors, extracted core"),
+                                            (predicted, "--", "model")):
+        gain.semilogx(freq, 20 * np.log10(np.abs(response)), style, label=legend)
+        phase.semilogx(freq, np.degrees(np.unwrap(np.angle(response))), style, label=legend)
+    gain.set_ylabel(label)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.set_title(title)
+    gain.axhline(0, color="grey", linewidth=0.5)
+    if phase_line is not None:
+        phase.axhline(phase_line, color="grey", linewidth=0.5)
+    gain.legend()
+    gain.grid(True, which="both", linewidth=0.3)
+    phase.grid(True, which="both", linewidth=0.3)
+    save(figure, folder, name)
 
 
 def save(figure, folder, name):
@@ -84,19 +98,9 @@ def open_loop_plot(spec, values, folder):
                                ["frequency", "gain.re", "gain.im"])
     freq = table["frequency"]
     loop, _ = model_parts(values)
-    figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
-    bode(gain, phase, freq, measure.complex_column(table, "gain"), "transistors, extracted core")
     band = freq <= 1e9
-    bode(gain, phase, freq[band], loop(2j * np.pi * freq[band]), "model", "--")
-    gain.set_ylabel("gain (dB)")
-    phase.set_ylabel("phase (deg)")
-    phase.set_xlabel("frequency (Hz)")
-    gain.set_title("Open loop at tt, inp 0.125 V, 2 pF load")
-    gain.axhline(0, color="grey", linewidth=0.5)
-    gain.legend()
-    gain.grid(True, which="both", linewidth=0.3)
-    phase.grid(True, which="both", linewidth=0.3)
-    save(figure, folder, "open_loop.png")
+    bode_figure(folder, "open_loop.png", "Open loop at tt, inp 0.125 V, 2 pF load", "gain (dB)",
+                (freq, measure.complex_column(table, "gain")), (freq[band], loop(2j * np.pi * freq[band])))
 
 
 def loop_gain_plot(spec, values, folder):
@@ -110,19 +114,8 @@ def loop_gain_plot(spec, values, folder):
     loop, divider = model_parts(values)
     band = freq <= 1e9
     predicted = divider(2j * np.pi * freq[band]) * loop(2j * np.pi * freq[band])
-    figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
-    bode(gain, phase, freq, measured, "transistors, extracted core")
-    bode(gain, phase, freq[band], predicted, "model", "--")
-    gain.set_ylabel("loop gain (dB)")
-    phase.set_ylabel("phase (deg)")
-    phase.set_xlabel("frequency (Hz)")
-    gain.set_title("Loop gain with the divider closed at tt, inp 0.125 V")
-    gain.axhline(0, color="grey", linewidth=0.5)
-    phase.axhline(-180, color="grey", linewidth=0.5)
-    gain.legend()
-    gain.grid(True, which="both", linewidth=0.3)
-    phase.grid(True, which="both", linewidth=0.3)
-    save(figure, folder, "loop_gain.png")
+    bode_figure(folder, "loop_gain.png", "Loop gain with the divider closed at tt, inp 0.125 V", "loop gain (dB)",
+                (freq, measured), (freq[band], predicted), phase_line=-180)
 
 
 def step_plot(spec, values, folder, corners):
@@ -175,7 +168,7 @@ def sample_figures(spec, bench, corner, name):
     values = []
     folders = sorted(f for f in os.listdir(os.path.join(spec, bench)) if f.startswith(f"{corner}_sample_"))
     for sample in folders:
-        values.append(figures(os.path.join(spec, bench, sample, "post.log"))[name])
+        values.append(measure.read_figures(os.path.join(spec, bench, sample, "post.log"), [name])[name])
     if not values:
         raise PlotError(f"no samples of {bench} at {corner}")
     return np.array(values)
@@ -291,7 +284,7 @@ def characteristics_table(values):
 
 
 def model_table(spec, values):
-    models = {corner: figures(os.path.join(spec, "model", corner, "command.log")) for corner in CORNERS}
+    models = {corner: model_figures(spec, corner) for corner in CORNERS}
     rows = {row: dict(entries) for row, entries in values.items()}
     lines = [".. list-table:: Model against transistors (model / transistors)",
              "   :header-rows: 1", "",
@@ -341,7 +334,7 @@ def main(argv=None):
     global plt
     plt = pyplot()
     try:
-        values = figures(os.path.join(spec, "model", "tt", "command.log"))
+        values = model_figures(spec, "tt")
         open_loop_plot(spec, values, args.out)
         loop_gain_plot(spec, values, args.out)
         step_plot(spec, values, args.out, ["tt", "ss_hot"])

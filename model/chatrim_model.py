@@ -179,7 +179,7 @@ def model_settle_ns(loop, divider, output_step, slew, stop=1e-6, points=200001):
     tau = 1 / np.min(np.abs(poles.real))
     slewing = max(output_step - slew * tau, 0.0) / slew
     remaining = min(slew * tau, output_step)
-    return (slewing + tau * math.log(remaining / (SETTLE_BAND * output_step))) * 1e9 if remaining > 0 else linear * 1e9
+    return (slewing + tau * math.log(remaining / (SETTLE_BAND * output_step))) * 1e9
 
 
 # fits to the block runs

@@ -27,6 +27,7 @@ OFFSET_LIMIT = 0.6e-3
 STEP = 0.4
 STEP_EDGES = (1e-6, 1.5e-6)
 STEP_STOP = 2e-6
+PRETRIM_FIGURES = ["offset_zero_positive", "offset_zero_negative", "offset_full_positive", "offset_full_negative"]
 FIT_SPAN = 2.5
 DIVIDER_SPAN = 1.0
 DEVICE_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -134,21 +135,10 @@ def run_deck(folder, name, body, header, netlist):
     with open(log, "w") as output, open(errors, "w") as stderr:
         status = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=stderr,
                                  env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    text = open(log).read()
-    complaints = open(errors).read()
-    if status != 0 or re.search(r"^\s*(error|fatal)", text + complaints, re.IGNORECASE | re.MULTILINE):
+    complaints = open(log).read() + open(errors).read()
+    if status != 0 or re.search(r"^\s*(error|fatal)", complaints, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"ngspice failed on {deck}, see {log} and {errors}")
-    return text
-
-
-def printed(text, name):
-    values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
-    if len(values) != 1:
-        raise BenchError(f"{name}: printed {len(values)} times")
-    value = float(values[0])
-    if not math.isfinite(value):
-        raise BenchError(f"{name} is not finite")
-    return value
+    return log
 
 
 def probe_lines(devices, prefix, top):
@@ -270,11 +260,14 @@ def run(folder, header, netlist, vdd):
 
     # block runs
     blocks_log = run_deck(folder, "blocks", blocks, header, netlist)
-    values = [{v: printed(blocks_log, f"device_{i}_{v}") for v in PROBE_VALUES} for i in range(len(devices))]
+    names = [f"{prefix}_{i}_{v}" for prefix, group in (("device", devices), ("dac", atoms))
+             for i in range(len(group)) for v in PROBE_VALUES] + ["carea"]
+    found = measure.read_figures(blocks_log, names)
+    values = [{v: found[f"device_{i}_{v}"] for v in PROBE_VALUES} for i in range(len(devices))]
     # every source of the DAC is made of equal atoms, the kit drawing one mismatch for each instance
     atom = atoms[0]
     atom_sigma = model.Device(atom["kind"], atom["width_um"] / atom["multiplier"], atom["length_um"],
-                              printed(blocks_log, "dac_0_gm"), printed(blocks_log, "dac_0_ids")).current_sigma()
+                              found["dac_0_gm"], found["dac_0_ids"]).current_sigma()
     responses = {}
     for label in LEVELS:
         table = measure.read_table(os.path.join(folder, f"openloop_{label}"),
@@ -292,8 +285,7 @@ def run(folder, header, netlist, vdd):
     noise = measure.read_table(os.path.join(folder, "noise"), ["frequency", "inoise_spectrum"])
     pretrim_log = run_deck(folder, "pretrim", open(os.path.join(ROOT, "benches", "pretrim.sp")).read(),
                            header, netlist)
-    codes = {name: printed(pretrim_log, name) * 1e-3 for name in
-             ("offset_zero_positive", "offset_zero_negative", "offset_full_positive", "offset_full_negative")}
+    codes = {name: value * 1e-3 for name, value in measure.read_figures(pretrim_log, PRETRIM_FIGURES).items()}
 
     # the transistors' own step
     run_deck(folder, "step", open(os.path.join(ROOT, "benches", "step.sp")).read(), header, netlist)
@@ -302,7 +294,7 @@ def run(folder, header, netlist, vdd):
     transistor_settle = max(measure.settling_time(step_table["time"], step_table["v(out)"], edge, end,
                                                   STEP * model.SETTLE_BAND) for edge, end in zip(STEP_EDGES, ends))
     return figures_of(groups, other, values, responses, loop_gain, noise, codes, circuits,
-                      printed(blocks_log, "carea"), atom_sigma, transistor_settle)
+                      found["carea"], atom_sigma, transistor_settle)
 
 
 def figures_of(groups, other, values, responses, loop_gain, noise, codes, circuits, carea, atom_sigma,
@@ -334,8 +326,7 @@ def figures_of(groups, other, values, responses, loop_gain, noise, codes, circui
 
     sigma, terms = model.offset_sigma({name: as_model_devices(members, values) for name, members in groups.items()},
                                       gm_input)
-    offset, range_pos, range_neg, _ = measure.pretrim(*(codes[name] for name in (
-        "offset_zero_positive", "offset_zero_negative", "offset_full_positive", "offset_full_negative")))
+    offset, range_pos, range_neg, _ = measure.pretrim(*(codes[name] for name in PRETRIM_FIGURES))
     lsb = (range_pos - range_neg) / 63
     half = (codes["offset_zero_positive"] - codes["offset_zero_negative"]) / 2
     offsets, residue, code, full = model.posttrim_draw(DRAW_COUNT, DRAW_SEED, offset, sigma, lsb,

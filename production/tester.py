@@ -526,6 +526,16 @@ def lot_table(rows):
     return "\n".join(lines)
 
 
+def write_table(rows, table, table_path):
+    """A lot's table under the netlists that its parts ran on, to the file and to the log."""
+    said = sorted({row.said for row in rows if row.said})
+    text = f"netlist: {'; '.join(said) or 'none ran'}\n{table}\n"
+    Path(table_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(table_path).write_text(text)
+    print(text, end="")
+    print(f"written to {table_path}")
+
+
 def command_lot(parts, bounds, jobs, table_path):
     print(f"lot of {len(parts)} at {parts[0].corner.name}, {jobs} at once")
     rows = []
@@ -533,12 +543,7 @@ def command_lot(parts, bounds, jobs, table_path):
         for row in pool.map(lambda part: run_part(part, bounds), parts):
             print(f"sample {row.sample}: {row.result} ({row.seconds:.0f} s)", flush=True)
             rows.append(row)
-    said = sorted({row.said for row in rows if row.said})
-    text = f"netlist: {'; '.join(said) or 'none ran'}\n{lot_table(rows)}\n"
-    Path(table_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(table_path).write_text(text)
-    print(text, end="")
-    print(f"written to {table_path}")
+    write_table(rows, lot_table(rows), table_path)
     if any(row.result.startswith("error") for row in rows):
         return 2
     return 0 if all(row.result == "pass" for row in rows) else 1
@@ -592,12 +597,7 @@ def command_drift(parts, temperatures, jobs, table_path):
           f"{', '.join(f'{t:g}' for t in temperatures)} C, {jobs} at once")
     with ThreadPoolExecutor(jobs) as pool:
         rows = list(pool.map(lambda part: drift_part(part, temperatures), parts))
-    said = sorted({row.said for row in rows if row.said})
-    text = f"netlist: {'; '.join(said) or 'none ran'}\n{drift_table(rows, temperatures, reference)}\n"
-    Path(table_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(table_path).write_text(text)
-    print(text, end="")
-    print(f"written to {table_path}")
+    write_table(rows, drift_table(rows, temperatures, reference), table_path)
     return 2 if any(row.result.startswith("error") for row in rows) else 0
 
 

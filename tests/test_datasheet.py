@@ -62,8 +62,7 @@ def test_short_code_table_fails():
         datasheet.read_codes(os.path.join(CASES, "codes_short.txt"))
 
 
-def test_model_log_garbled_or_missing_fails():
-    with pytest.raises(datasheet.PlotError):
-        datasheet.figures(os.path.join(CASES, "model_garbled.log"))
-    with pytest.raises(datasheet.PlotError):
-        datasheet.figures(os.path.join(CASES, "no_such.log"))
+@pytest.mark.parametrize("corner", ["garbled", "short", "absent"])
+def test_model_log_garbled_short_or_missing_fails(corner):
+    with pytest.raises(datasheet.measure.MeasureError):
+        datasheet.model_figures(os.path.join(CASES, "spec"), corner)

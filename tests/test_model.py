@@ -271,16 +271,6 @@ def test_ideal_residue_of_one_part():
 
 # the bench's readers
 
-def test_printed_figure_is_read():
-    assert model_bench.printed("carea = 1.5e-15\n", "carea") == pytest.approx(1.5e-15)
-
-
-@pytest.mark.parametrize("text", ["", "carea = nan\n", "carea = abc\n", "carea = 1\ncarea = 2\n"])
-def test_missing_or_garbled_figure_fails(text):
-    with pytest.raises((model_bench.BenchError, ValueError)):
-        model_bench.printed(text, "carea")
-
-
 def test_netlist_flattens_with_nets_at_the_top():
     circuits = model_bench.read_subcircuits([os.path.join(CASES, "core.spice")])
     devices = model_bench.flatten(circuits, "chatrim_core")
