@@ -15,7 +15,7 @@ vstart start 0 pwl(0 0 10.8u 0 10.801u {vdd} 215u {vdd} 215.001u 0)
 vsrc src 0 pwl(0 0.125 265u 0.125 265.001u 0.05 280u 0.05 280.001u 0.2)
 rsrc src inp 1k
 xload out 0 cap_cmim w=36.5u l=36.5u
-xdut vdd 0 ibias inp out trim_en code5 code4 code3 code2 code1 code0 det chatrim
+xdut vdd 0 ibias 0 inp out trim_en code5 code4 code3 code2 code1 code0 det chatrim
 xlogic vdd 0 clk rst_n start det trim_en code5 code4 code3 code2 code1 code0 done out5 out4 out3 out2 out1 out0 trim_logic
 
 .control

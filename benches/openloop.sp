@@ -7,7 +7,7 @@ iref vdd ibias 10u
 vsrc src 0 {vin} ac 1
 rsrc src inp 1k
 xload out 0 cap_cmim w=36.5u l=36.5u
-xdut vdd 0 ibias inp out 0 0 0 0 0 0 0 det tap fb chatrim_amp
+xdut vdd 0 ibias 0 inp out 0 0 0 0 0 0 0 det tap fb chatrim_amp
 
 * dc servo closes the loop below 1 hz, ac ground on fb
 lservo tap fb 1e6
@@ -19,10 +19,10 @@ set wr_vecnames
 option numdgt=7
 * saturation voltages from nets alone, so the margins survive extraction
 * each knee is the largest vdss of its devices over the corners, on the schematic
-let pair_knee = 0.17
-let cascode_knee = 0.15
-let fold_knee = 0.36
-let load_knee = 0.21
+let pair_knee = 0.15
+let cascode_knee = 0.165
+let fold_knee = 0.365
+let load_knee = 0.19
 * each label is also read as a value, 50mv being 0.05 v
 foreach level 50mv 125mv 200mv
   alterparam vin=$level

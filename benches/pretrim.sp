@@ -16,11 +16,11 @@ vcode3 code3 0 {vdd*(floor(magnitude/8)-2*floor(magnitude/16))}
 vcode2 code2 0 {vdd*(floor(magnitude/4)-2*floor(magnitude/8))}
 vcode1 code1 0 {vdd*(floor(magnitude/2)-2*floor(magnitude/4))}
 vcode0 code0 0 {vdd*(magnitude-2*floor(magnitude/2))}
-xdut vdd 0 ibias inp out 0 code5 code4 code3 code2 code1 code0 det chatrim
+xdut vdd 0 ibias 0 inp out 0 code5 code4 code3 code2 code1 code0 det chatrim
 
 * a second switch block alone, in trim mode, for the detector threshold
 vsweep sweep 0 0.5
-xdetector vdd 0 vdd inp inm_spare fb_spare sweep det_spare chatrim_switch
+xdetector vdd 0 vdd 0 inp inm_spare fb_spare sweep det_spare chatrim_switch
 
 .control
 option numdgt=7

@@ -7,7 +7,7 @@ iref vdd ibias 10u
 vsrc src 0 0.125 ac 0
 rsrc src inp 1k
 xload out 0 cap_cmim w=36.5u l=36.5u
-xdut vdd 0 ibias inp out 0 0 0 0 0 0 0 det chatrim
+xdut vdd 0 ibias 0 inp out 0 0 0 0 0 0 0 det chatrim
 
 .control
 option numdgt=7

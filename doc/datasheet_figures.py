@@ -43,8 +43,9 @@ def pyplot():
 
 # figures that the model bench prints and the datasheet uses
 MODEL_FIGURES = [
-    "a0_db", "p1_khz", "mirror_pole_mhz", "mirror_zero_mhz", "pair_mhz", "pair_zeta", "rhp_zero_mhz", "beta0",
-    "divider_zero_mhz", "divider_pole_mhz", "high_pole_mhz", "ugf_mhz", "phase_margin_deg", "settle_ns",
+    "a0_db", "p1_khz", "mirror_pole_mhz", "mirror_zero_mhz", "far_pole_mhz", "far_zero_mhz", "pair_mhz",
+    "pair_zeta", "rhp_zero_mhz", "beta0",
+    "divider_zero_mhz", "divider_poles_mhz", "divider_zeta", "ugf_mhz", "phase_margin_deg", "settle_ns",
     "transistor_settle_ns", "noise_white_nv", "noise_corner_khz", "noise_nv", "offset_sigma_mv", "systematic_mv",
     "lsb_mv", "dac_atom_sigma_pct", "posttrim_sigma_mv", "posttrim_max_mv", "posttrim_yield_pct",
     "gain_error_loop_pct", "error_mv", "error_p99_mv",
@@ -59,9 +60,10 @@ def model_parts(values):
     loop = model.OpenLoop(
         a0=10 ** (values["a0_db"] / 20), p1=TWO_PI * values["p1_khz"] * 1e3,
         pm=TWO_PI * values["mirror_pole_mhz"] * 1e6, zm=TWO_PI * values["mirror_zero_mhz"] * 1e6,
-        wn=TWO_PI * values["pair_mhz"] * 1e6, zeta=values["pair_zeta"], zr=TWO_PI * values["rhp_zero_mhz"] * 1e6)
+        wn=TWO_PI * values["pair_mhz"] * 1e6, zeta=values["pair_zeta"], zr=TWO_PI * values["rhp_zero_mhz"] * 1e6,
+        pf=TWO_PI * values["far_pole_mhz"] * 1e6, zf=TWO_PI * values["far_zero_mhz"] * 1e6)
     divider = model.Divider(beta0=values["beta0"], zb=TWO_PI * values["divider_zero_mhz"] * 1e6,
-                            pb=TWO_PI * values["divider_pole_mhz"] * 1e6, ps=TWO_PI * values["high_pole_mhz"] * 1e6)
+                            wb=TWO_PI * values["divider_poles_mhz"] * 1e6, zetab=values["divider_zeta"])
     return loop.check(), divider.check()
 
 
@@ -124,11 +126,6 @@ def step_plot(spec, values, folder, corners):
         table = measure.read_table(os.path.join(spec, "step", corner, "step"), ["time", "v(out)"])
         window = (table["time"] >= 0.98e-6) & (table["time"] <= 1.12e-6)
         axes.plot((table["time"][window] - 1e-6) * 1e9, table["v(out)"][window], label=f"transistors, {corner}")
-    loop, divider = model_parts(values)
-    times = np.linspace(0, 120e-9, 1201)
-    response, final = model.step_response(loop, divider, times)
-    start = 0.3
-    axes.plot(times * 1e9, start + 0.4 * response / final, "--", label="model, tt")
     axes.set_xlabel("time after the input edge (ns)")
     axes.set_ylabel("out (V)")
     axes.set_title("Closed-loop step, 0.3 to 0.7 V into 2 pF")

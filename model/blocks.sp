@@ -7,7 +7,7 @@ iref vdd ibias 10u
 vsrc src 0 {vin} ac 1
 rsrc src inp 1k
 xload out 0 cap_cmim w=36.5u l=36.5u
-xdut vdd 0 ibias inp out 0 0 0 0 0 0 0 det tap fb chatrim_amp
+xdut vdd 0 ibias 0 inp out 0 0 0 0 0 0 0 det tap fb chatrim_amp
 
 * dc servo closes the loop below 1 hz, ac ground on fb
 lservo tap fb 1e6

@@ -26,11 +26,13 @@ RPPD_EDGE_UM = 0.01
 class OpenLoop:
     """Open-loop gain in the s domain, frequencies in rad/s:
 
-        H(s) = A0 (1 + s/zm) (1 - s/zr) / ((1 + s/p1) (1 + s/pm) (1 + 2 zeta s/wn + s^2/wn^2))
+        H(s) = A0 (1 + s/zm) (1 + s/zf) (1 - s/zr)
+               / ((1 + s/p1) (1 + s/pm) (1 + s/pf) (1 + 2 zeta s/wn + s^2/wn^2))
 
     p1 is the dominant pole of the Miller capacitor, wn and zeta the non-dominant pair
-    that current-buffer compensation leaves, pm and zm the mirror side's pole and its
-    left-half-plane zero, and zr a right-half-plane zero above the pair's frequency.
+    that current-buffer compensation leaves, pm and zm the doublet of the mirror side,
+    pf and zf a second doublet above it, and zr a right-half-plane zero above the pair's
+    frequency. The loop gain takes the same form, with beta0 A0 as its DC value.
     """
 
     a0: float
@@ -40,20 +42,22 @@ class OpenLoop:
     wn: float
     zeta: float
     zr: float
+    pf: float = 1e15
+    zf: float = 1e15
 
     def check(self):
-        for name in ("a0", "p1", "pm", "zm", "wn", "zeta", "zr"):
+        for name in ("a0", "p1", "pm", "zm", "wn", "zeta", "zr", "pf", "zf"):
             value = getattr(self, name)
             if not math.isfinite(value) or value <= 0:
                 raise ModelError(f"open loop: {name} = {value} is not a positive number")
-        if self.p1 >= min(self.pm, self.wn):
+        if self.p1 >= min(self.pm, self.pf, self.wn):
             raise ModelError(f"open loop: the dominant pole {self.p1:.4g} rad/s is not the lowest")
         return self
 
     def polynomials(self):
         """Numerator and denominator in powers of s, highest first."""
-        numerator = self.a0 * np.polymul([1 / self.zm, 1.0], [-1 / self.zr, 1.0])
-        denominator = np.polymul(np.polymul([1 / self.p1, 1.0], [1 / self.pm, 1.0]),
+        numerator = self.a0 * np.polymul(np.polymul([1 / self.zm, 1.0], [1 / self.zf, 1.0]), [-1 / self.zr, 1.0])
+        denominator = np.polymul(np.polymul(np.polymul([1 / self.p1, 1.0], [1 / self.pm, 1.0]), [1 / self.pf, 1.0]),
                                  [1 / self.wn**2, 2 * self.zeta / self.wn, 1.0])
         return numerator, denominator
 
@@ -67,17 +71,17 @@ class OpenLoop:
 
 @dataclass
 class Divider:
-    """Feedback factor beta0 (1 + s/zb) / ((1 + s/pb) (1 + s/ps)): the rppd divider with Cf
-    across its upper leg and the input's capacitance at the tap give the doublet (zb = pb
-    when Cf balances the tap), and ps is a pole far above the loop's band."""
+    """Feedback factor beta0 (1 + s/zb) / (1 + 2 zetab s/wb + s^2/wb^2): the rppd divider
+    with Cf across its upper leg, and the input's capacitance behind the mission switch at
+    the tap. The two poles are real where zetab >= 1 and a damped pair below it."""
 
     beta0: float
     zb: float
-    pb: float
-    ps: float
+    wb: float
+    zetab: float
 
     def check(self):
-        for name in ("beta0", "zb", "pb", "ps"):
+        for name in ("beta0", "zb", "wb", "zetab"):
             value = getattr(self, name)
             if not math.isfinite(value) or value <= 0:
                 raise ModelError(f"divider: {name} = {value} is not a positive number")
@@ -85,7 +89,7 @@ class Divider:
 
     def polynomials(self):
         return (self.beta0 * np.array([1 / self.zb, 1.0]),
-                np.polymul([1 / self.pb, 1.0], [1 / self.ps, 1.0]))
+                np.array([1 / self.wb**2, 2 * self.zetab / self.wb, 1.0]))
 
     def __call__(self, s):
         numerator, denominator = self.polynomials()
@@ -110,27 +114,48 @@ def unity_gain_hz(loop):
     return unity_crossing(loop, loop.p1 * 1e-3, loop.wn * 1e3) / (2 * math.pi)
 
 
-def phase_margin_deg(loop, divider):
-    """Phase margin and crossover (Hz) of the loop gain T = beta H."""
-    gain = lambda s: divider(s) * loop(s)
-    unity = unity_crossing(gain, loop.p1 * 1e-3, loop.wn * 1e3)
+@dataclass
+class LoopGain:
+    """The loop gain T = beta H of an open loop and a feedback factor."""
+
+    loop: OpenLoop
+    divider: "Divider"
+
+    def polynomials(self):
+        loop_num, loop_den = self.loop.polynomials()
+        beta_num, beta_den = self.divider.polynomials()
+        return np.polymul(loop_num, beta_num), np.polymul(loop_den, beta_den)
+
+    def __call__(self, s):
+        return self.loop(s) * self.divider(s)
+
+    @property
+    def p1(self):
+        return self.loop.p1
+
+    @property
+    def wn(self):
+        return self.loop.wn
+
+
+def phase_margin_deg(gain):
+    """Phase margin and crossover (Hz) of a loop gain T."""
+    unity = unity_crossing(gain, gain.p1 * 1e-3, gain.wn * 1e3)
     phase = math.degrees(np.angle(gain(1j * unity)))
     return 180.0 + phase, unity / (2 * math.pi)
 
 
 # closed-loop step
 
-def closed_loop(loop, divider):
-    """H / (1 + beta H) as numerator and denominator polynomials."""
-    loop_num, loop_den = loop.polynomials()
-    beta_num, beta_den = divider.polynomials()
-    return (np.polymul(loop_num, beta_den),
-            np.polyadd(np.polymul(loop_den, beta_den), np.polymul(loop_num, beta_num)))
+def closed_loop(gain):
+    """T / (1 + T) as numerator and denominator polynomials, the closed loop over 1/beta0."""
+    numerator, denominator = gain.polynomials()
+    return numerator, np.polyadd(denominator, numerator)
 
 
-def step_response(loop, divider, times):
-    """Closed-loop response to a unit input step, from the residues of the closed loop."""
-    numerator, denominator = closed_loop(loop, divider)
+def step_response(gain, times):
+    """Closed-loop response T/(1 + T) to a unit step, from the residues of the closed loop."""
+    numerator, denominator = closed_loop(gain)
     poles = np.roots(denominator)
     if np.any(poles.real >= 0):
         raise ModelError("the closed loop has a pole in the right half plane")
@@ -165,17 +190,17 @@ def slew_rate(tail_current, fold_current, load_current, cc, c_out):
     return min(first, second)
 
 
-def model_settle_ns(loop, divider, output_step, slew, stop=1e-6, points=200001):
+def model_settle_ns(gain, output_step, slew, stop=1e-6, points=200001):
     """0.1 % settling of an output step (V), slew-limited where the linear response is
     faster than slew. The slewed part is taken at the closed loop's slowest time
     constant: the output slews until the linear slope falls to the slew rate."""
     times = np.linspace(0.0, stop, points)
-    response, final = step_response(loop, divider, times)
+    response, final = step_response(gain, times)
     linear = settle_time(times, response, final)
     steepest = np.max(np.abs(np.diff(response))) / (times[1] - times[0]) * output_step / abs(final)
     if steepest <= slew:
         return linear * 1e9
-    poles = np.roots(closed_loop(loop, divider)[1])
+    poles = np.roots(closed_loop(gain)[1])
     tau = 1 / np.min(np.abs(poles.real))
     slewing = max(output_step - slew * tau, 0.0) / slew
     remaining = min(slew * tau, output_step)
@@ -212,42 +237,45 @@ def fit_rational(freq, gain, zeros, poles, iterations=12):
 
 
 def fit_open_loop(freq, gain):
-    """Fit the open loop's seven parameters to a measured response (up to a few times the UGF)."""
+    """Fit the open loop's nine parameters to a measured response (up to a few times the UGF).
+    The loop gain is fitted the same way."""
     gain = np.asarray(gain, dtype=complex)
     if len(gain) < 8 or abs(gain[0]) <= 1 or abs(gain[-1]) >= 1:
         raise ModelError("open-loop data do not cross unity gain")
-    numerator, denominator = fit_rational(freq, gain, 2, 4)
+    numerator, denominator = fit_rational(freq, gain, 3, 5)
     zeros = np.roots(numerator)
     poles = np.roots(denominator)
     if np.any(poles.real >= 0):
         raise ModelError("open-loop fit has a pole in the right half plane")
-    if np.any(np.abs(zeros.imag) > 1e-6 * np.abs(zeros)) or not (np.sum(zeros.real < 0) == 1):
-        raise ModelError(f"open-loop fit does not give one left- and one right-half-plane zero: {zeros}")
+    if np.any(np.abs(zeros.imag) > 1e-6 * np.abs(zeros)) or not (np.sum(zeros.real < 0) == 2):
+        raise ModelError(f"open-loop fit does not give two left- and one right-half-plane zero: {zeros}")
     real = sorted((p.real for p in poles if abs(p.imag) <= 1e-6 * abs(p)), key=abs)
     pair = [p for p in poles if abs(p.imag) > 1e-6 * abs(p)]
     if not pair:
-        pair = real[2:]
-        real = real[:2]
-    if len(real) != 2 or len(pair) != 2:
-        raise ModelError(f"open-loop fit does not give two real poles and a pair: {poles}")
+        pair = real[3:]
+        real = real[:3]
+    if len(real) != 3 or len(pair) != 2:
+        raise ModelError(f"open-loop fit does not give three real poles and a pair: {poles}")
     wn = math.sqrt((pair[0] * pair[1]).real)
     zeta = -(pair[0] + pair[1]).real / (2 * wn)
+    left = sorted(-zeros[zeros.real < 0].real)
     a0 = np.polyval(numerator, 0) / np.polyval(denominator, 0)
-    return OpenLoop(a0=float(a0.real), p1=-real[0], pm=-real[1], zm=float(-zeros[zeros.real < 0][0].real),
-                    wn=wn, zeta=zeta, zr=float(zeros[zeros.real > 0][0].real)).check()
+    return OpenLoop(a0=float(a0.real), p1=-real[0], pm=-real[1], zm=float(left[0]), wn=wn, zeta=zeta,
+                    zr=float(zeros[zeros.real > 0][0].real), pf=-real[2], zf=float(left[1])).check()
 
 
 def fit_divider(freq, beta):
     """Fit the feedback factor to the loop gain over the open loop, up to the UGF."""
     numerator, denominator = fit_rational(freq, beta, 1, 2)
     zeros = np.roots(numerator)
-    poles = np.sort_complex(np.roots(denominator))
-    if len(zeros) != 1 or np.any(np.abs(poles.imag) > 1e-6 * np.abs(poles)) or np.any(poles.real >= 0) \
-            or zeros[0].real >= 0:
-        raise ModelError(f"divider fit does not give a left-half-plane zero and two real poles: {zeros}, {poles}")
-    low, high = sorted(-poles.real)
-    return Divider(beta0=float(numerator[-1] / denominator[-1]), zb=float(-zeros[0].real), pb=float(low),
-                   ps=float(high)).check()
+    poles = np.roots(denominator)
+    if len(zeros) != 1 or abs(zeros[0].imag) > 1e-6 * abs(zeros[0]) or zeros[0].real >= 0 \
+            or len(poles) != 2 or np.any(poles.real >= 0):
+        raise ModelError(f"divider fit does not give a left-half-plane zero and two stable poles: {zeros}, {poles}")
+    wb = math.sqrt((poles[0] * poles[1]).real)
+    zetab = -(poles[0] + poles[1]).real / (2 * wb)
+    return Divider(beta0=float(numerator[-1] / denominator[-1]), zb=float(-zeros[0].real), wb=wb,
+                   zetab=float(zetab)).check()
 
 
 # gain error

@@ -319,8 +319,11 @@ def figures_of(groups, other, values, responses, loop_gain, noise, codes, circui
     slew = model.slew_rate(current("tail"), sum(abs(values[d["index"]]["ids"]) for d in groups["fold"]) / 2,
                            current("load"), cc, c_out)
 
-    pm, crossover = model.phase_margin_deg(loop, divider)
-    settle = model.model_settle_ns(loop, divider, STEP, slew)
+    band = freq <= FIT_SPAN * unity
+    loop_gain_fit = model.fit_open_loop(freq[band], loop_gain[band])
+    pm, crossover = model.phase_margin_deg(loop_gain_fit)
+    settle = model.model_settle_ns(loop_gain_fit, STEP, slew)
+    slowest = min(abs(pole.real) for pole in np.roots(model.closed_loop(loop_gain_fit)[1]))
     white, corner = model.fit_noise(noise["frequency"], noise["inoise_spectrum"])
     noise_1mhz = float(model.noise_density([1e6], white, corner)[0])
 
@@ -347,16 +350,19 @@ def figures_of(groups, other, values, responses, loop_gain, noise, codes, circui
         ("p1_khz", loop.p1 / 2 / math.pi / 1e3, 4),
         ("mirror_pole_mhz", loop.pm / 2 / math.pi / 1e6, 4),
         ("mirror_zero_mhz", loop.zm / 2 / math.pi / 1e6, 4),
+        ("far_pole_mhz", loop.pf / 2 / math.pi / 1e6, 4),
+        ("far_zero_mhz", loop.zf / 2 / math.pi / 1e6, 4),
         ("pair_mhz", loop.wn / 2 / math.pi / 1e6, 4),
         ("pair_zeta", loop.zeta, 3),
         ("rhp_zero_mhz", loop.zr / 2 / math.pi / 1e6, 4),
         ("beta0", divider.beta0, 4),
         ("divider_zero_mhz", divider.zb / 2 / math.pi / 1e6, 4),
-        ("divider_pole_mhz", divider.pb / 2 / math.pi / 1e6, 4),
-        ("high_pole_mhz", divider.ps / 2 / math.pi / 1e6, 4),
+        ("divider_poles_mhz", divider.wb / 2 / math.pi / 1e6, 4),
+        ("divider_zeta", divider.zetab, 3),
         ("ugf_mhz", model.unity_gain_hz(loop) / 1e6, 4),
         ("gbw_gm_cc_mhz", gm_input / cc / 2 / math.pi / 1e6, 4),
         ("phase_margin_deg", pm, 4),
+        ("closed_loop_pole_mhz", slowest / 2 / math.pi / 1e6, 4),
         ("crossover_mhz", crossover / 1e6, 4),
         ("tail_ua", current("tail") * 1e6, 4),
         ("fold_ua", sum(abs(values[d["index"]]["ids"]) for d in groups["fold"]) / 2 * 1e6, 4),

@@ -18,7 +18,7 @@ vsrc src 0 0.125
 rsrc src inp 1k
 * keep xload before xdut, as in the benches, because a seed draws mismatch in instance order
 xload out 0 cap_cmim w=36.5u l=36.5u
-xdut vdd 0 ibias inp out 0 code5 code4 code3 code2 code1 code0 det chatrim
+xdut vdd 0 ibias 0 inp out 0 code5 code4 code3 code2 code1 code0 det chatrim
 
 .control
 option numdgt=7

@@ -22,7 +22,7 @@ vsrc src 0 pwl($inputs)
 rsrc src inp 1k
 * keep xload, xdut and xlogic in the benches' order, because a seed draws mismatch in instance order
 xload out 0 cap_cmim w=36.5u l=36.5u
-xdut vdd 0 ibias inp out trim_en code5 code4 code3 code2 code1 code0 det chatrim
+xdut vdd 0 ibias 0 inp out trim_en code5 code4 code3 code2 code1 code0 det chatrim
 xlogic vdd 0 clk rst_n start det fuse5 fuse4 fuse3 fuse2 fuse1 fuse0 trim_en code5 code4 code3 code2 code1 code0 done out5 out4 out3 out2 out1 out0 fuse_logic
 
 .control

@@ -1,8 +1,8 @@
-.subckt chatrim_amp vdd vss ibias inp out trim_en code5 code4 code3 code2 code1 code0 det tap fb
-xbias vdd vss ibias vbp vbpc vbpl vbpd vbpf vbpfc chatrim_bias
-xcore vdd vss inp inm out cxa cxb vbp vbpc vbpl vbpf vbpfc chatrim_core
+.subckt chatrim_amp vdd vss ibias pd inp out trim_en code5 code4 code3 code2 code1 code0 det tap fb
+xbias vdd vss ibias pd vbp vbpc vbpl vbpd vbpf vbpfc chatrim_bias
+xcore vdd vss pd inp inm out cxa cxb vbp vbpc vbpl vbpf vbpfc chatrim_core
 xtrimdac vdd vss vbpd trim_en code5 code4 code3 code2 code1 code0 cxa cxb chatrim_trimdac
-xswitch vdd vss trim_en inp inm fb out det chatrim_switch
+xswitch vdd vss trim_en pd inp inm fb out det chatrim_switch
 xdivider out tap vss chatrim_divider
 
 * estimated wire loads between the blocks

@@ -1,12 +1,13 @@
-.subckt chatrim_switch vdd vss trim_en inp inm fb out det
+.subckt chatrim_switch vdd vss trim_en pd inp inm fb out det
 * mode inverter
 * n 0.5u p 1u l 0.13u: drives the tg gates and the park device, speed is not needed
 xmn0 mission trim_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmp0 mission trim_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * tg1 fb to inm, mission mode
-* n 5u l 0.13u: under 500 ohm at 0.05 to 0.2 V in every corner, the p side barely conducts this low
-xmn1 fb mission inm vss sg13_lv_nmos w=5u l=0.13u ng=4
+* n 20u l 0.13u: near 130 ohm at 0.05 to 0.2 v: its noise adds straight to the input, and with
+* the pair gate it makes a pole in the feedback factor; the p side barely conducts this low
+xmn1 fb mission inm vss sg13_lv_nmos w=20u l=0.13u ng=16
 * p 1u l 0.13u: conducts little below 0.3 V, so kept small to limit the load on inm
 xmp1 fb trim_en inm vdd sg13_lv_pmos w=1u l=0.13u
 
@@ -23,6 +24,7 @@ xmp3 out mission detin vdd sg13_lv_pmos w=0.3u l=0.13u
 * detector park
 * n 0.15u l 0.13u: holds detin low in mission mode so the detector draws no crowbar current
 xmn4 detin mission vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmn7 detin pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * detector
 * n 0.15u p 0.28u l 1u: threshold 0.5 V at tt by the w ratio, long channel for a steady threshold and low crowbar current
@@ -31,4 +33,8 @@ xmp5 det_b detin vdd vdd sg13_lv_pmos w=0.28u l=1u
 * n 0.3u p 0.6u l 0.13u: restores full cmos levels at det
 xmn6 det det_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmp6 det det_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* power-down, out held at vss
+* w 1u l 0.5u: near 3 kohm, discharges the hold capacitor and the divider within a microsecond
+xmn8 out pd vss vss sg13_lv_nmos w=1u l=0.5u
 .ends

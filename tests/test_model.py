@@ -17,7 +17,7 @@ TWO_PI = 2 * math.pi
 
 
 def flat_divider(beta=0.25):
-    return model.Divider(beta0=beta, zb=1e9, pb=1e9, ps=1e15)
+    return model.Divider(beta0=beta, zb=1e9, wb=math.sqrt(1e9 * 1e15), zetab=(1e9 + 1e15) / (2 * math.sqrt(1e9 * 1e15)))
 
 
 def single_pole_loop(a0=1e4, p1=TWO_PI * 1e4):
@@ -31,14 +31,14 @@ def test_single_pole_settles_in_ln1000_time_constants():
     loop = single_pole_loop()
     beta = 0.25
     tau = 1 / (loop.p1 * (1 + beta * loop.a0))
-    settle = model.model_settle_ns(loop, flat_divider(beta), 0.4, slew=1e15, stop=20 * tau)
+    settle = model.model_settle_ns(model.LoopGain(loop, flat_divider(beta)), 0.4, slew=1e15, stop=20 * tau)
     assert settle == pytest.approx(math.log(1000) * tau * 1e9, rel=0.01)
 
 
 def test_single_pole_settling_scales_with_bandwidth():
     beta = 0.25
-    slow = model.model_settle_ns(single_pole_loop(p1=TWO_PI * 1e4), flat_divider(beta), 0.4, 1e15, stop=2e-6)
-    fast = model.model_settle_ns(single_pole_loop(p1=TWO_PI * 2e4), flat_divider(beta), 0.4, 1e15, stop=2e-6)
+    slow = model.model_settle_ns(model.LoopGain(single_pole_loop(p1=TWO_PI * 1e4), flat_divider(beta)), 0.4, 1e15, stop=2e-6)
+    fast = model.model_settle_ns(model.LoopGain(single_pole_loop(p1=TWO_PI * 2e4), flat_divider(beta)), 0.4, 1e15, stop=2e-6)
     assert slow / fast == pytest.approx(2.0, rel=0.02)
 
 
@@ -52,22 +52,22 @@ def test_two_pole_loop_overshoot(zeta):
     loop = model.OpenLoop(a0=a0, p1=p1, pm=p2, zm=FAR, wn=FAR, zeta=1.0, zr=FAR)
     natural = math.sqrt(p1 * p2 * (1 + beta * a0))
     times = np.linspace(0, 40 / natural, 400001)
-    response, final = model.step_response(loop, flat_divider(beta), times)
+    response, final = model.step_response(model.LoopGain(loop, flat_divider(beta)), times)
     overshoot = response.max() / final - 1
     assert overshoot == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2)), rel=0.03)
 
 
-def test_step_final_value_is_the_ideal_gain_less_the_loop_error():
+def test_step_final_value_is_one_less_the_loop_error():
     loop = single_pole_loop(a0=1000)
     times = np.linspace(0, 1e-5, 1001)
-    _, final = model.step_response(loop, flat_divider(0.25), times)
-    assert final == pytest.approx(4 / (1 + 4 / 1000), rel=1e-6)
+    _, final = model.step_response(model.LoopGain(loop, flat_divider(0.25)), times)
+    assert final / 0.25 == pytest.approx(4 / (1 + 4 / 1000), rel=1e-6)
 
 
 def test_slew_limited_step_is_slower_than_the_linear_one():
     loop = single_pole_loop(p1=TWO_PI * 1e4)
-    linear = model.model_settle_ns(loop, flat_divider(), 0.4, slew=1e15, stop=2e-6)
-    slewed = model.model_settle_ns(loop, flat_divider(), 0.4, slew=10e6, stop=2e-6)
+    linear = model.model_settle_ns(model.LoopGain(loop, flat_divider()), 0.4, slew=1e15, stop=2e-6)
+    slewed = model.model_settle_ns(model.LoopGain(loop, flat_divider()), 0.4, slew=10e6, stop=2e-6)
     tau = 1 / (loop.p1 * (1 + 0.25 * loop.a0))
     # 0.4 V at 10 V/us less one time constant of slewing, then the linear tail
     expected = (0.4 - 10e6 * tau) / 10e6 + tau * math.log(10e6 * tau / 0.4e-3)
@@ -90,8 +90,8 @@ def test_settle_time_fails_when_not_settled():
 # open loop and its checks
 
 def reference_loop():
-    return model.OpenLoop(a0=2800, p1=TWO_PI * 37e3, pm=TWO_PI * 60e6, zm=TWO_PI * 95e6,
-                          wn=TWO_PI * 370e6, zeta=0.36, zr=TWO_PI * 280e6)
+    return model.OpenLoop(a0=3200, p1=TWO_PI * 26e3, pm=TWO_PI * 42e6, zm=TWO_PI * 46e6,
+                          wn=TWO_PI * 280e6, zeta=0.1, zr=TWO_PI * 205e6, pf=TWO_PI * 115e6, zf=TWO_PI * 207e6)
 
 
 def test_swapped_pole_order_fails():
@@ -110,9 +110,9 @@ def test_negative_parameter_fails():
 
 def test_open_loop_fit_recovers_its_parameters():
     truth = reference_loop().check()
-    freq = np.logspace(1, math.log10(2.2e8), 140)
+    freq = np.logspace(1, math.log10(2.2e8), 160)
     fitted = model.fit_open_loop(freq, truth(2j * math.pi * freq))
-    for name in ("a0", "p1", "pm", "zm", "wn", "zeta", "zr"):
+    for name in ("a0", "p1", "pm", "zm", "wn", "zeta", "zr", "pf", "zf"):
         assert getattr(fitted, name) == pytest.approx(getattr(truth, name), rel=0.01), name
 
 
@@ -135,19 +135,40 @@ def test_open_loop_fit_rejects_nan():
 def test_unity_gain_and_phase_margin_of_a_single_pole():
     loop = single_pole_loop(a0=1e4, p1=TWO_PI * 1e4)
     assert model.unity_gain_hz(loop) == pytest.approx(1e8, rel=1e-3)
-    margin, crossover = model.phase_margin_deg(loop, flat_divider(0.25))
+    margin, crossover = model.phase_margin_deg(model.LoopGain(loop, flat_divider(0.25)))
     assert crossover == pytest.approx(2.5e7, rel=1e-3)
     assert margin == pytest.approx(90.0, abs=0.1)
 
 
+def real_pole_divider(beta0, zero_hz, low_hz, high_hz):
+    wb = TWO_PI * math.sqrt(low_hz * high_hz)
+    return model.Divider(beta0=beta0, zb=TWO_PI * zero_hz, wb=wb, zetab=(low_hz + high_hz) / (2 * math.sqrt(low_hz * high_hz)))
+
+
 def test_divider_fit_recovers_its_doublet():
-    truth = model.Divider(beta0=0.25, zb=TWO_PI * 34e6, pb=TWO_PI * 43e6, ps=TWO_PI * 600e6)
+    truth = real_pole_divider(0.25, 34e6, 43e6, 600e6)
     freq = np.logspace(1, math.log10(8.6e7), 120)
     fitted = model.fit_divider(freq, truth(2j * math.pi * freq))
     assert fitted.beta0 == pytest.approx(0.25, rel=1e-4)
     assert fitted.zb == pytest.approx(truth.zb, rel=0.01)
-    assert fitted.pb == pytest.approx(truth.pb, rel=0.01)
-    assert fitted.ps == pytest.approx(truth.ps, rel=0.02)
+    assert fitted.wb == pytest.approx(truth.wb, rel=0.01)
+    assert fitted.zetab == pytest.approx(truth.zetab, rel=0.02)
+
+
+def test_divider_fit_recovers_a_damped_pair():
+    truth = model.Divider(beta0=0.25, zb=TWO_PI * 200e6, wb=TWO_PI * 250e6, zetab=0.85)
+    freq = np.logspace(1, math.log10(2e8), 160)
+    fitted = model.fit_divider(freq, truth(2j * math.pi * freq))
+    assert fitted.zb == pytest.approx(truth.zb, rel=0.01)
+    assert fitted.wb == pytest.approx(truth.wb, rel=0.01)
+    assert fitted.zetab == pytest.approx(0.85, rel=0.01)
+
+
+def test_divider_with_real_poles_keeps_both_corners():
+    divider = real_pole_divider(0.25, 34e6, 43e6, 600e6)
+    poles = sorted(-np.roots(divider.polynomials()[1]).real / TWO_PI)
+    assert poles[0] == pytest.approx(43e6, rel=1e-6)
+    assert poles[1] == pytest.approx(600e6, rel=1e-6)
 
 
 # gain error
