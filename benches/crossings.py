@@ -20,9 +20,13 @@ CROSSINGS = [
     ("ff_hot_low", "ff", 1.08, 85, "bcs", "fast and hot at the low supply, kept as the corner ff_hot"),
     ("ss_hot_bcs", "ss", 1.08, 85, "bcs", "slow transistors, low resistors and capacitors"),
     ("ff_cold_wcs", "ff", 1.32, -40, "wcs", "fast transistors, high resistors and capacitors"),
+    ("ff_hot_high", "ff", 1.32, 85, "bcs", "fast and hot at the high supply, where power-down leaks most"),
 ]
 
-BENCHES = ["openloop", "loop", "step", "pretrim", "idd", "function"]
+BENCHES = ["openloop", "loop", "step", "pretrim", "idd", "function", "pd_current"]
+
+# a crossing kept for one row runs that row's bench alone
+ONLY = {"ff_hot_high": ["pd_current"]}
 
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: mismatch)?: (?P<figures>.*)$")
 ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>[^:]+): (?P<text>.*)$")
@@ -30,6 +34,10 @@ ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>[^:]+): (?P<text>.*)$")
 
 class CrossingError(Exception):
     pass
+
+
+def benches_at(crossing):
+    return ONLY.get(crossing, BENCHES)
 
 
 def corner_block(name, process, vdd, temp, passives):
@@ -111,7 +119,7 @@ def render(results, revision):
     lines.append("")
     for name, _, _, _, _, about in CROSSINGS:
         lines += [name, "-" * len(name), "", f"{about[0].upper()}{about[1:]}.", ""]
-        for bench in BENCHES:
+        for bench in benches_at(name):
             figures, rows = results[name][bench]
             shown = ", ".join(f"{key} {value}" for key, value in figures.items())
             lines += [f"``{bench}``: {shown}.", ""]
@@ -134,7 +142,7 @@ def main(argv=None):
         results = {}
         for name, *_ in CROSSINGS:
             results[name] = {}
-            for bench in BENCHES:
+            for bench in benches_at(name):
                 results[name][bench] = run_bench(config.relative_to(ROOT), bench, name)
                 print(f"{name} {bench}: done", flush=True)
         (ROOT / args.out).write_text(render(results, commit()))

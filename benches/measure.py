@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+import netlist
+
 
 class MeasureError(Exception):
     pass
@@ -267,24 +269,234 @@ def bench_noise(folder, at):
     table = read_table(os.path.join(folder, "noise"), ["frequency", "inoise_spectrum"])
     if np.any(table["inoise_spectrum"] <= 0):
         raise MeasureError("noise density is not positive")
-    emit("input_noise_nv", log_interp(table["frequency"], table["inoise_spectrum"], at) * 1e9)
+    density = log_interp(table["frequency"], table["inoise_spectrum"], at)
+    emit("input_noise_nv", density * 1e9)
+    return density
+
+
+# noise by device group
+
+CORE_GROUPS = [
+    ("pair", "pmos", {"inp", "inm"}, None),
+    ("mirror", "nmos", {"cxa"}, "vss"),
+    ("fold", "pmos", {"vbpf"}, None),
+    ("cascode", "pmos", {"vbpfc"}, None),
+    ("cascode", "nmos", {"a"}, None),
+    ("tail", "pmos", {"vbp", "vbpc"}, None),
+    ("stage2", "nmos", {"n1"}, "out"),
+    ("stage2", "pmos", {"vbpl"}, "out"),
+]
+BLOCK_GROUPS = {"chatrim_divider": "divider", "chatrim_switch": "switch", "chatrim_bias": "bias",
+                "chatrim_trimdac": "dac"}
+NOISE_GROUPS = ["pair", "mirror", "fold", "cascode", "tail", "stage2", "core_other",
+                "divider", "switch", "bias", "dac", "other"]
+OPTIONAL_GROUPS = {"core_other", "other"}
+NOISY_CELLS = {"rppd", "rsil", "rhigh"}
+# agreement of the groups with the spectrum
+NOISE_TOLERANCE = 0.01
+
+
+def read_printed(path):
+    """Lines 'name = value' that ngspice's print writes for vectors of one point.
+
+    Names may hold spaces, and the parts of a device may repeat a name.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    printed = []
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            name, equals, value = line.partition("=")
+            try:
+                number = float(value)
+            except ValueError:
+                number = None
+            if not equals or not name.strip() or number is None or not math.isfinite(number):
+                raise MeasureError(f"{path}: unreadable line: {line.strip()}")
+            printed.append((name.strip(), number))
+    return printed
+
+
+def noise_group(device):
+    block = device["block"]
+    if block in BLOCK_GROUPS:
+        return BLOCK_GROUPS[block]
+    if block != "chatrim_core":
+        return "other"
+    if device["kind"] is None:
+        return "core_other"
+    pins = netlist.terminals(device)
+    for group, kind, gates, touches in CORE_GROUPS:
+        if device["kind"] == kind and pins["gate"] in gates and \
+                (touches is None or touches in (pins["drain"], pins["source"])):
+            return group
+    return "core_other"
+
+
+def device_totals(printed, devices):
+    """Output noise density of each device, from its total alone: its parts also add up to it."""
+    paths = {".".join(device["path"]): device for device in devices}
+    names = {}
+    for name, value in printed:
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        _, dot, rest = name[len("onoise_"):].partition(".")
+        path, dot, inner = rest.rpartition(".")
+        if not dot or path not in paths:
+            raise MeasureError(f"noise of {name} maps to no device of the netlist")
+        names.setdefault(path, []).append((inner, value))
+    totals = []
+    for path, device in paths.items():
+        entries = names.get(path)
+        if not entries:
+            if device["kind"] is not None or device["cell"] in NOISY_CELLS:
+                raise MeasureError(f"{path} has no noise in the run")
+            continue
+        total = min((inner for inner, _ in entries), key=len)
+        values = [value for inner, value in entries if inner == total]
+        if len(values) != 1:
+            raise MeasureError(f"{path}: noise total {total} printed {len(values)} times")
+        strays = [inner for inner, _ in entries if inner != total and not inner.startswith(total + "_")]
+        if strays:
+            raise MeasureError(f"{path}: noise {strays[0]} is neither its total {total} nor a part of it")
+        totals.append((device, values[0]))
+    return totals
+
+
+def noise_breakdown(printed, devices, at):
+    """Input-referred density of each group, and the gain that refers them."""
+    single = {}
+    for name, value in printed:
+        single.setdefault(name, []).append(value)
+    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if len(single.get(name, [])) != 1:
+            raise MeasureError(f"no single value of {name} in the device run")
+    if abs(single["frequency"][0] / at - 1.0) > 1e-6:
+        raise MeasureError(f"the device run is at {single['frequency'][0]:g} Hz, not {at:g} Hz")
+    output, referred = single["onoise_spectrum"][0], single["inoise_spectrum"][0]
+    if output <= 0 or referred <= 0:
+        raise MeasureError("noise density is not positive")
+    gain = output / referred
+    power = dict.fromkeys(NOISE_GROUPS, 0.0)
+    members = dict.fromkeys(NOISE_GROUPS, 0)
+    for device, total in device_totals(printed, devices):
+        group = noise_group(device)
+        power[group] += total**2
+        members[group] += 1
+    empty = [group for group in NOISE_GROUPS if not members[group] and group not in OPTIONAL_GROUPS]
+    if empty:
+        raise MeasureError(f"no devices found for {', '.join(empty)}")
+    if abs(math.sqrt(sum(power.values())) / output - 1.0) > NOISE_TOLERANCE:
+        raise MeasureError("the devices' noise does not add up to the output noise")
+    return {group: math.sqrt(value) / gain for group, value in power.items()}, gain
+
+
+def bench_noise_groups(folder, at, density):
+    circuits, top = netlist.read_deck(os.path.join(folder, "run.sp"))
+    printed = read_printed(os.path.join(folder, "noise_devices"))
+    groups, gain = noise_breakdown(printed, netlist.leaves(circuits, top), at)
+    total = math.sqrt(sum(value**2 for value in groups.values()))
+    emit("noise_groups_nv", total * 1e9)
+    emit("noise_gain", gain)
+    for group in NOISE_GROUPS:
+        emit(f"noise_{group}_nv", groups[group] * 1e9)
+    if abs(total / density - 1.0) > NOISE_TOLERANCE:
+        raise MeasureError(f"the groups add up to {total * 1e9:.4g} nV/rtHz, "
+                           f"the spectrum gives {density * 1e9:.4g}")
+
+
+# bias lines
+
+def bias_copies(devices):
+    """NMOS copies of the bias block's reference: line, width and length of each bottom device.
+
+    A cascoded copy feeds its line through a device on ncas, a plain copy drives it directly.
+    """
+    nmos = [device for device in devices if device["block"] == "chatrim_bias" and device["kind"] == "nmos"]
+    copies = []
+    for bottom in nmos:
+        pins = netlist.terminals(bottom)
+        if pins["gate"] != "ngate" or pins["source"] != "vss":
+            continue
+        cascodes = []
+        for device in nmos:
+            other = netlist.terminals(device)
+            if other["gate"] == "ncas" and pins["drain"] in (other["drain"], other["source"]):
+                cascodes.append(other["source"] if other["drain"] == pins["drain"] else other["drain"])
+        if len(cascodes) > 1:
+            raise MeasureError(f"{bottom['path'][-1]} has {len(cascodes)} cascodes")
+        for name in ("w", "l"):
+            if name not in bottom["params"]:
+                raise MeasureError(f"{bottom['path'][-1]} has no {name}")
+        copies.append({
+            "name": bottom["path"][-1],
+            "line": cascodes[0] if cascodes else pins["drain"],
+            "cascoded": bool(cascodes),
+            "width": netlist.number(bottom["params"]["w"]) * netlist.number(bottom["params"].get("m", "1")),
+            "length": netlist.number(bottom["params"]["l"]),
+        })
+    return copies
+
+
+def bias_lines(copies, currents, reference_current):
+    """Current, design and deviation in percent of every line. The design is the reference
+    current scaled by the copy's width over the reference's."""
+    references = [copy for copy in copies if copy["line"] == "ngate"]
+    if len(references) != 1:
+        raise MeasureError(f"{len(references)} reference devices on ngate, expected one")
+    reference = references[0]
+    lines = []
+    for copy in copies:
+        if copy is reference:
+            continue
+        if not math.isclose(copy["length"], reference["length"], rel_tol=1e-6):
+            raise MeasureError(f"{copy['name']} is not of the reference's length")
+        design = reference_current * copy["width"] / reference["width"]
+        current = currents[copy["name"]]
+        lines.append((copy["line"], copy["cascoded"], current, design, 100.0 * (current / design - 1.0)))
+    if not any(cascoded for _, cascoded, _, _, _ in lines):
+        raise MeasureError("no cascoded line in the bias block")
+    return lines
+
+
+def bench_bias(folder):
+    circuits, top = netlist.read_deck(os.path.join(folder, "run.sp"))
+    copies = bias_copies(netlist.leaves(circuits, top))
+    names = ["ibias"] + [f"ids_{copy['name']}" for copy in copies]
+    found = read_figures(os.path.join(folder, "run.log"), names)
+    if not found["ibias"] > 0:
+        raise MeasureError("the reference current is not positive")
+    lines = bias_lines(copies, {copy["name"]: found[f"ids_{copy['name']}"] for copy in copies}, found["ibias"])
+    for line, _, current, design, error in lines:
+        emit(f"{line}_ua", current * 1e6)
+        emit(f"{line}_design_ua", design * 1e6)
+        emit(f"{line}_error_pct", error, 3)
+    emit("line_error_pct", max(abs(error) for _, cascoded, _, _, error in lines if cascoded), 3)
 
 
 TRIM_COLUMNS = ["time", "trim", "done", "sign", "bit4", "bit3", "bit2", "bit1", "bit0"]
 
 
 def trim_code(table, when, vdd):
-    """Signed trim code read from the code_out pins at a time after the search.
+    """Signed trim code read from the code_out pins at a time after the search, in mission mode."""
+    level = vdd / 2.0
+    if np.max(table["trim"]) < level:
+        raise MeasureError("trim_en never rose")
+    if sample_at(table["time"], table["trim"], when) > level:
+        raise MeasureError("trim_en is still high in mission mode")
+    return search_code(table, when, vdd)
+
+
+def search_code(table, when, vdd):
+    """Signed code on the code_out pins while done is high.
 
     A float, so that the two zero codes stay apart (-0 has the sign bit set).
     """
     level = vdd / 2.0
     if sample_at(table["time"], table["done"], when) < level:
         raise MeasureError("done is not high, the search did not finish")
-    if np.max(table["trim"]) < level:
-        raise MeasureError("trim_en never rose")
-    if sample_at(table["time"], table["trim"], when) > level:
-        raise MeasureError("trim_en is still high in mission mode")
     magnitude = 0
     for bit in range(4, -1, -1):
         magnitude = 2 * magnitude + (sample_at(table["time"], table[f"bit{bit}"], when) > level)
@@ -303,6 +515,131 @@ def bench_trim(folder, when, vdd):
     emit("offset_mv", pin_offset(table, when) * 1e3)
 
 
+# power-down
+
+def window_average(time, value, start, stop):
+    """Time average from start to stop, trapezoidal, since the solver's steps are uneven."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2.0 / (stop - start))
+
+
+def is_high(time, logic, supply, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return bool(np.any(inside)) and bool(np.all(logic[inside] > supply[inside] / 2.0))
+
+
+def falling_edge(time, logic, supply):
+    """First time that logic falls through half the supply after it has been high."""
+    level = logic - supply / 2.0
+    high = np.nonzero(level > 0)[0]
+    if len(high) == 0:
+        raise MeasureError("the logic line is never high")
+    low = np.nonzero(level[high[0]:] <= 0)[0]
+    if len(low) == 0:
+        raise MeasureError("the logic line never falls")
+    index = high[0] + low[0]
+    return float(np.interp(0.0, [level[index], level[index - 1]], [time[index], time[index - 1]]))
+
+
+def pd_supply_current(time, current, supply, pd, start, stop):
+    if not is_high(time, pd, supply, start, stop):
+        raise MeasureError("pd is not high throughout the window")
+    average = window_average(time, current, start, stop)
+    if average <= 0:
+        raise MeasureError("the supply takes current in, which no leakage path does")
+    return average
+
+
+def bench_pd_current(folder, start, stop):
+    table = read_table(os.path.join(folder, "pd_current"), ["time", "supply", "v(vdd)", "v(pd)", "v(ibias)"])
+    current = pd_supply_current(table["time"], table["supply"], table["v(vdd)"], table["v(pd)"], start, stop)
+    print(f"ibias_pin_v = {sample_at(table['time'], table['v(ibias)'], stop):.4g}")
+    emit("pd_current_ua", current * 1e6)
+
+
+def wake_time(time, out, pd, supply, fraction):
+    """Time from pd falling until out stays within fraction of its value at the end of the run."""
+    fall = falling_edge(time, pd, supply)
+    final = out[-1]
+    if final <= 0:
+        raise MeasureError("out is not positive at the end of the run")
+    if abs(sample_at(time, out, fall)) > 0.1 * final:
+        raise MeasureError("out was not held at vss in power-down")
+    return settling_time(time, out, fall, time[-1], fraction * final)
+
+
+def bench_wake(folder, runs, fraction):
+    times = []
+    for run in runs:
+        table = read_table(os.path.join(folder, f"wake_{run}"), ["time", "v(out)", "v(pd)", "v(vdd)"])
+        wake = wake_time(table["time"], table["v(out)"], table["v(pd)"], table["v(vdd)"], fraction)
+        print(f"wake_us_{run} = {wake * 1e6:.4g}")
+        times.append(wake)
+    emit("wake_us", worst(times, max) * 1e6)
+
+
+def is_low(time, logic, supply, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return bool(np.any(inside)) and bool(np.all(logic[inside] < supply[inside] / 2.0))
+
+
+def same_code(first, second):
+    return first == second and math.copysign(1.0, first) == math.copysign(1.0, second)
+
+
+MODECHANGE_COLUMNS = TRIM_COLUMNS + ["supply", "v(vdd)", "v(pd)", "v(inp)", "v(out)"]
+
+
+def bench_modechange(folder, alone, trimming, codes, when, vdd):
+    """pd pulsed in mission mode and during a search.
+
+    alone and trimming are (start, stop) windows of pd current with trim_en low and high;
+    codes are the times of the undisturbed, the disturbed and the later search's results;
+    when ends the mission-mode pulse's recovery.
+    """
+    table = read_table(os.path.join(folder, "modechange"), MODECHANGE_COLUMNS)
+    time, supply, pd, out = table["time"], table["v(vdd)"], table["v(pd)"], table["v(out)"]
+
+    # mission mode
+    if not is_low(time, table["trim"], supply, alone[0], when):
+        raise MeasureError("trim_en is not low through the mission-mode pulse")
+    if sample_at(time, pd, when) > vdd / 2.0:
+        raise MeasureError("pd is still high at the end of the recovery")
+    current_alone = pd_supply_current(time, table["supply"], supply, pd, *alone)
+    pulse = (time >= alone[0]) & (time <= when)
+    recovery = wake_time(time[pulse], out[pulse], pd[pulse], supply[pulse], 1e-3)
+    error = sample_at(time, out, when) - 4.0 * sample_at(time, table["v(inp)"], when)
+
+    # during a search
+    if not is_high(time, table["trim"], supply, *trimming):
+        raise MeasureError("trim_en is not high through the pd window of the search")
+    current_trimming = pd_supply_current(time, table["supply"], supply, pd, *trimming)
+    if len(codes) != 3:
+        raise MeasureError("three code times are needed: undisturbed, disturbed and after wake-up")
+    first, disturbed, after = (search_code(table, moment, vdd) for moment in codes)
+
+    print(f"code_first = {first:g}")
+    print(f"code_in_pd = {disturbed:g}")
+    print(f"code_after_wake = {after:g}")
+    emit("codes_differ", 0.0 if same_code(first, after) else 1.0)
+    print(f"pd_current_alone_ua = {current_alone * 1e6:.4g}")
+    print(f"pd_current_trimming_ua = {current_trimming * 1e6:.4g}")
+    emit("pd_trim_extra_ua", (current_trimming - current_alone) * 1e6)
+    print(f"recovery_us = {recovery * 1e6:.4g}")
+    emit("recovery_error_mv", abs(error) * 1e3)
+
+
+def parse_window(text):
+    start, colon, stop = text.partition(":")
+    if not colon:
+        raise ValueError(f"window '{text}' is not START:STOP")
+    return float(start), float(stop)
+
+
 def parse_points(text):
     points = []
     for item in text.split(","):
@@ -313,18 +650,23 @@ def parse_points(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["openloop", "loop", "step", "pretrim", "trim", "function", "noise"])
+    parser.add_argument("bench", choices=["openloop", "loop", "step", "pretrim", "trim", "function", "noise",
+                                          "pd_current", "wake", "modechange", "bias"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--runs", default="50mv,125mv,200mv")
     parser.add_argument("--edges", default="")
+    parser.add_argument("--start", type=float, default=0.0)
     parser.add_argument("--stop", type=float, default=0.0)
     parser.add_argument("--band", type=float, default=0.0)
     parser.add_argument("--points", default="")
     parser.add_argument("--when", type=float, default=265e-6)
+    parser.add_argument("--alone", default="")
+    parser.add_argument("--trimming", default="")
+    parser.add_argument("--codes", default="")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
     runs = args.runs.split(",")
-    if args.bench in ("trim", "function") and not args.vdd > 0:
+    if args.bench in ("trim", "function", "modechange") and not args.vdd > 0:
         print(f"measure {args.bench}: no supply voltage (SIGNOFF_VDD or --vdd)", file=sys.stderr)
         return 1
     try:
@@ -336,14 +678,24 @@ def main(argv=None):
             edges = [float(edge) for edge in args.edges.split(",")]
             bench_step(args.folder, edges, args.stop, args.band)
         elif args.bench == "noise":
-            bench_noise(args.folder, 1e6)
+            bench_noise_groups(args.folder, 1e6, bench_noise(args.folder, 1e6))
         elif args.bench == "pretrim":
             bench_pretrim(args.folder)
+        elif args.bench == "bias":
+            bench_bias(args.folder)
         elif args.bench == "trim":
             bench_trim(args.folder, args.when, args.vdd)
+        elif args.bench == "pd_current":
+            bench_pd_current(args.folder, args.start, args.stop)
+        elif args.bench == "wake":
+            bench_wake(args.folder, runs, 1e-3)
+        elif args.bench == "modechange":
+            codes = [float(moment) for moment in args.codes.split(",")]
+            bench_modechange(args.folder, parse_window(args.alone), parse_window(args.trimming),
+                             codes, args.when, args.vdd)
         else:
             bench_function(args.folder, parse_points(args.points), args.when, args.vdd)
-    except (MeasureError, ValueError) as error:
+    except (MeasureError, netlist.NetlistError, ValueError) as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -147,3 +147,81 @@ Offset of the model against the samples
 ---------------------------------------
 
 The model's pre-trim sigma at tt is 0.88 mV: 0.29 mV from the pair, 0.21 mV from the fold sources and 0.81 mV from the bottom mirror, whose gm is 3.2 times the pair's. The 20 samples of the pretrim bench give 1.13 mV and 80 samples gave 1.02 mV, so the model is 13 % low against the larger set, whose own sigma is uncertain by about 8 %. The terms that it leaves out were estimated below 0.06 mV each: the cascodes, whose threshold errors move only their sources, the second stage divided by the first stage's gain, and the kit's width and length errors of 4 nm and 2 nm on every finger.
+
+Quieter first stage
+-------------------
+
+The stretch row of input noise read 17.5 nV/rtHz at tt and 20.4 at ss_hot on the previous circuit, with the bottom mirror (10.1), the fold sources (9.4), the pair (8.0) and the divider (7.1) on top. Each attempt below was run on the schematic with ``signoff sim signoff/chatrim.toml noise`` and with a hand deck that prints the noise of every device at 1 MHz. Every attempt also carries the cascoded bias reference of the next entry, 1 kOhm divider units and a wider mission switch.
+
+======= ================================================================================ ========= ========= ======== =========================================================
+attempt change                                                                           noise tt  noise     gain     what decided it
+                                                                                                   ss_hot    ff_hot
+======= ================================================================================ ========= ========= ======== =========================================================
+1       pair 480 um by 1 um at a 200 uA tail, fold sources 200 uA, mirror 480/2 um,       11.2      13.0      61.0 dB  mirror 6.2, fold 5.8, pair 4.9, divider 5.0 nV/rtHz; the
+        cascodes 400/1.5 um, Cc 3.5 pF                                                                                  gain misses 62 dB at out 0.2 V
+2       fold sources 150 uA, mirror 400/2 um, NMOS cascodes 240/2 um                      10.5                63.1 dB  mirror 5.6, fold 5.1: above the 10.3 that ss_hot needs
+3       tail 240 uA with the fold at 150 uA, mirror 520/2 um, fold cascodes 240/0.5 um,   9.80      11.35     63.9 dB  adopted; the larger mirror lowers cxb 23 mV at ff_hot, the
+        load 300 uA, Cc 4.1 pF                                                                                          room that the n1 window needs
+======= ================================================================================ ========= ========= ======== =========================================================
+
+A shorter mirror (300 by 1.5 um, same ratio) on attempt 2 raised its noise from 3.98 to 4.12 nV/rtHz a device and cost 0.6 dB of gain, and was dropped. Induced gate noise (the kit's ``igig``) is a fifth to a quarter of the noise power of the pair, the mirror and the fold sources at 1 MHz, because their gates are large. The breakdown of the adopted circuit at tt is pair 4.7, mirror 5.2, fold sources 4.5, divider 5.0, switch 0.9 and bias 0.5 nV/rtHz (schematic), and ss_hot gives 1.16 times the tt figure.
+
+The fold current is now below the tail current, which the plan allows only where the slew recovers cleanly. The step bench at tt slews at about 28 V/us for 8 ns and then decays without ringing with a time constant of 7.5 ns, the same as a 1 mV step (a linear closed-loop pole at the 21 MHz crossover), so the cutoff of the n1-side cascode during the slew leaves no tail. Settling is 55.3 ns at tt and 75.7 ns at ss_hot on the schematic.
+
+The n1 window and the load current
+----------------------------------
+
+With the divider at 8 kOhm the second stage's load loses 100 uA to it at out 0.8 V, against 25 uA at out 0.2 V. At a 240 uA load the driver's current then changes by a factor of 1.6 over the output range and n1 moves 80 to 90 mV within one corner, which closed the window between fold_margin at ff_hot (inp 0.2 V) and fold_top_margin at ss_cold (inp 0.05 V). A longer driver does not narrow that move: at ff_hot 0.16, 0.2 and 0.25 um gave 77, 72 and 67 mV against 80 mV at 0.13 um, and lowered n1 by 50 to 150 mV. The load now carries 300 uA and the driver is 20 um wide (10 uA/um at out 0.8 V), the bottom mirror is 520 um wide so that cxb sits 23 mV lower at ff_hot, and the fold cascodes are 240 um wide. The knees of the headroom rows were measured again on the new devices (largest vdss over the nine corners and three inputs): pair 0.150, n1-side cascode 0.162, fold source and cascode 0.363, load 0.186 V. The openloop bench subtracts 0.15, 0.165, 0.365 and 0.19 V.
+
+Cascoded bias reference
+-----------------------
+
+The reference is a low-voltage cascoded mirror. A 40 um rppd (about 20 kOhm) between the shared cascode gate line ncas and the bottom gate line ngate sets the bottom devices near 0.21 to 0.23 V of drain at tt. Every current copy is built of 5 um fingers of the reference with its own 5 um cascode finger, so the tail, load, fold and DAC lines are 10, 30, 10 and 10 uA within 1.4 % at every corner (bias bench). The plain copies of vbpc and vbpfc are 8 % and 19 % off at their worst corners, which only moves their voltage. The fold sources carry 167 uA at tt for their 150 uA design, because the PMOS ratio of the fold reference (19.2 um against 288 um) runs at a different drain voltage. The tail carries 242 uA and the load 308 uA (model bench, tt).
+
+Trim DAC steering switches
+--------------------------
+
+The DAC reference rose to 10 uA in twelve atoms (0.83 uA an atom) to follow gm1 from 0.72 to 2.2 mS. The pretrim bench then gave a range of only 5.8 mV at ss_cold over 20 samples. The 0.5 um steering switches could not carry the 27 uA of the largest weight at ss_cold (their overdrive is 0.26 V there), so its atoms left saturation. The switches now grow with their weight (4, 2 and 1 um for the three largest, 8 um for the two sign switches), each near 50 mV of drop at ss_cold. Twelve atoms then gave 19.4 mV, and sixteen atoms (0.63 uA an atom) give 14.5 mV at ss_cold, the smallest of the 20 samples, against the 13 mV target.
+
+Feedback factor with the wide pair
+----------------------------------
+
+The 480 um pair puts about 3 pF on the tap. Cf was swept on the loop and openloop benches at tt, and the loop gain over the open loop was read up to three times the loop's crossover (about 65 MHz):
+
+======= ============= ==================== ===========
+Cf      phase margin  ratio, lowest        highest
+======= ============= ==================== ===========
+0.94 pF 70.6 deg      0.232 (-7.3 %)       0.251
+1.01 pF 71.7 deg      0.244 (-2.4 %)       0.259 (+3.4 %)
+1.09 pF 72.6 deg      0.250                0.269 (+7.4 %)
+======= ============= ==================== ===========
+
+No value keeps the ratio within 2 % of 1/4. The ratio rises by 3 % near 35 MHz and then falls with a lag of 5 deg at 40 MHz, a shape that one capacitor across the top leg cannot follow. Doubling the mission switch (130 instead of 250 Ohm in series with the pair's gate) did not change it. Cf is 1.01 pF (26 um square). Across the corners the ratio spreads further, from -13.6 % at ff_cold to +13 % at ss_hot, because the MIM follows the cap corner while the pair's gate capacitance follows the process corner. Phase margin is 68 deg or more at every corner.
+
+Right-half-plane zero
+---------------------
+
+The model's fit of the open loop at tt places a right-half-plane zero at 203 MHz on the new core (279 MHz before). To find its cause, one capacitor at a time was added to a copy of the core and the openloop bench was run at tt and fitted again:
+
+===================================== ==================
+added                                 right-half-plane zero
+===================================== ==================
+nothing                               203 MHz
+1 pF at tail, at a or at cxa          205 to 207 MHz
+0.5 pF at cxb, 1 pF at out            202 to 203 MHz
+50 fF from inp to cxb                 198 MHz
+10 fF from n1 to out                  202 MHz
+200 fF at n1                          184 MHz
+===================================== ==================
+
+The zero belongs to n1. It falls as 1/C_n1 (the 200 fF run moves it from 203 to 184 MHz, which puts C_n1 near 1.9 pF), and gm2/(2 pi C_n1) is 213 MHz with the driver's 2.6 mS. Neither the pair's gate-drain capacitance nor the driver's feedforward through its gate-drain capacitance moves it, and Cc did not move it on the previous core either. The wide fold and NMOS cascodes set most of C_n1, so the zero can be raised only by narrowing them, which the n1 window forbids.
+
+Model of the loop
+-----------------
+
+The model bench first fitted the open loop with two zeros and four poles and the feedback factor with one zero and two real poles, and closed the loop from their product. On the new core that product placed the closed loop's slowest poles at 37 MHz, where the transistors settle with one pole at 21 MHz (a 1 mV step decays with 7.5 ns), and the model settled in 31.5 ns against 55.3 ns (43 %). A product of two fits that each match within 3 % on the frequency axis can still misplace a root near a doublet. The open loop has a second doublet above the mirror's (near 115 and 207 MHz at tt), so the form now has three zeros and five poles, the feedback factor allows a damped pair, and the loop gain of the loop bench is fitted in the open loop's form and closed directly. The model then settles in 53.5 ns against 55.3 ns at tt (3.3 %), with its slowest closed-loop pole at 20.6 MHz.
+
+Power-down
+----------
+
+pd cuts the reference at its pin with a PMOS series switch (the pin sits near 0.62 V, where an NMOS switch would not conduct at ss_cold), pulls ncas and ngate to vss, every PMOS gate line to vdd, and n1 to vss, and holds out at vss through a 1 um by 0.5 um NMOS of about 3 kOhm. With the reference cut, every PMOS line's diode settles at the leakage of its cut-off NMOS copy, so the pull-ups are redundant except on vbpl: without its pull-up the 360 um load leaks 0.995 uA at ff_hot and 1.06 uA at ff, 85 C and 1.32 V. Every other single pull-up or pull-down left out moved pd_current by under 1 nA at tt. The planted fault therefore ties the gate of the series switch to vss, a slip that keeps mission mode working and feeds 10 uA in power-down.

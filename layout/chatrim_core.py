@@ -41,9 +41,18 @@ RAIL_WIDTH = 1.0
 TRUNK_WIDTH = 0.50
 TRACKS = {"vdd": 3, "vss": 3, "tail": 2, "tmid": 1, "n1": 1, "cxb": 1}
 
+# trunk currents in uA, each supply rail taking half of its supply
+CURRENT = {"tail": 240, "tmid": 240, "cxa": 270, "cxb": 270, "fmida": 150, "fmidb": 150,
+           "a": 150, "n1": 150, "out": 300, "vdd": 420, "vss": 420}
+DENSITY = 500           # uA per um of trunk, a quarter of the kit's Metal3 limit
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
+
+
+def trunk_width(net, least=TRUNK_WIDTH):
+    return max(least, snap(CURRENT.get(net, 0) / DENSITY))
 
 
 # netlist
@@ -370,28 +379,60 @@ def height(row):
     return row.width + 2 * GATE_TRACK[1]
 
 
+def switch(canvas, device, x, y, drain_low, strap_to):
+    """A single finger too narrow for tracks over its diffusion, drain column at x, diffusion from y.
+    The drain column runs down to drain_low and a Metal2 strap below the diffusion takes the source
+    across to the trunk at strap_to. Returns the gate contact's x and the top of its Metal2 pad."""
+    drain, gate, source = device["nets"][:3]
+    width, length = snap(device["w"]), device["l"]
+    top = y + width
+    source_x = x + length + PITCH_EXTRA
+    canvas.box("activ", x - 0.15, y, source_x + 0.15, top)
+    for column in (x, source_x):
+        canvas.contacts(column - 0.15, y, column + 0.15, top)
+
+    # gate with its contact above the diffusion
+    left, centre = x + 0.19, x + 0.19 + length / 2
+    widen = max(0.0, (0.30 - length) / 2)
+    canvas.box("poly", left, y - 0.18, left + length, top + BAR[1])
+    canvas.box("poly", left - widen, top + BAR[0], left + length + widen, top + BAR[1])
+    canvas.square("cont", centre, top + (BAR[0] + BAR[1]) / 2, 0.16)
+    canvas.box("m1", centre - 0.18, top + 0.45, centre + 0.18, top + 0.71, gate)
+    canvas.box("m2", centre - 0.25, top + 0.33, centre + 0.25, top + 0.83, gate)
+
+    # drain down, source across
+    strap = y - 1.4
+    canvas.box("m1", x - 0.13, drain_low, x + 0.13, top, drain)
+    canvas.box("m1", source_x - 0.13, strap, source_x + 0.13, top, source)
+    canvas.box("m2", source_x - 0.2, strap, strap_to, strap + 0.5, source)
+    return centre, top + 0.83
+
+
 # arrays
+
+def units_per_row(devices, first, second, rows):
+    """Units of two fingers in each row, counting both devices. With an odd count a row holds one
+    unit more of one device and the next row one more of the other, so the rows must pair up."""
+    count = devices[first]["ng"]
+    if devices[second]["ng"] != count or count % 2 or count % rows or (rows % 2 and count // rows % 2):
+        raise SystemExit(f"{first} and {second} need equal, even finger counts that {rows} rows can share")
+    return count // rows
+
 
 def pair_rows(devices, first, second, rows=2):
     """ABAB over BABA in units of two fingers, so every unit boundary is the shared source."""
-    count = devices[first]["ng"]
-    if devices[second]["ng"] != count or count % (2 * rows):
-        raise SystemExit(f"{first} and {second} need equal finger counts divisible by {2 * rows}")
-    units = count // 2 // rows
+    units = units_per_row(devices, first, second, rows)
     orders = []
     for row in range(rows):
         names = (first, second) if row % 2 == 0 else (second, first)
-        orders.append([names[unit % 2] for unit in range(2 * units) for _ in range(2)])
+        orders.append([names[unit % 2] for unit in range(units) for _ in range(2)])
     return orders
 
 
 def abba_rows(devices, first, second, rows):
     """ABBA interdigitation in units of two fingers, the second row the complement of the first."""
-    count = devices[first]["ng"]
-    if devices[second]["ng"] != count or count % (2 * rows):
-        raise SystemExit(f"{first} and {second} need equal finger counts divisible by {2 * rows}")
-    units = count // 2 // rows
-    pattern = [(first, second, second, first)[index % 4] for index in range(2 * units)]
+    units = units_per_row(devices, first, second, rows)
+    pattern = [(first, second, second, first)[index % 4] for index in range(units)]
     orders = []
     for row in range(rows):
         if row % 2:
@@ -426,6 +467,11 @@ def width_of(rows):
 
 def height_of(rows):
     return sum(height(row) for row in rows) + ROW_GAP * (len(rows) - 1)
+
+
+def within(centre, width, low, high):
+    """The left edge of a block of this width centred on centre, kept between low and high."""
+    return snap(min(max(centre - width / 2, low), high - width))
 
 
 def place_rows(canvas, rows, x0, y0, trunks, sides=(), down=None, up=None):
@@ -508,103 +554,123 @@ def main():
     ports, devices = read_netlist()
     canvas = Canvas()
 
-    fold = build(devices, abba_rows(devices, "xpfa", "xpfb", 2), "vdd", "p")
-    fold_cascode = build(devices, abba_rows(devices, "xpfca", "xpfcb", 1), "vdd", "p")
+    # the pair, tail and bottom mirror in four rows, split in halves by a tie strip
+    pair = build(devices, pair_rows(devices, "xpinm", "xpinp", 4), "vdd", "p")
+    tail = build(devices, stack_rows(devices, "xptail", "xptcas", 4), "vdd", "p")
+    mirror = build(devices, abba_rows(devices, "xnmira", "xnmirb", 4), "vss", "n")
     cascode = build(devices, abba_rows(devices, "xncasa", "xncasb", 2), "vss", "n")
     driver = build(devices, split_rows(devices, "xndrv", 1), "vss", "n")
-    mirror = build(devices, abba_rows(devices, "xnmira", "xnmirb", 2), "vss", "n")
-    tail = build(devices, stack_rows(devices, "xptail", "xptcas", 2), "vdd", "p")
-    pair = build(devices, pair_rows(devices, "xpinm", "xpinp"), "vdd", "p")
+    fold_cascode = build(devices, abba_rows(devices, "xpfca", "xpfcb", 2), "vdd", "p")
+    fold = build(devices, abba_rows(devices, "xpfa", "xpfb", 2), "vdd", "p")
     load = build(devices, split_rows(devices, "xpload", 2), "vdd", "p")
     side, length = devices["xcc"]["w"], devices["xcc"]["l"]
 
-    # left column: input stage in its well over the NMOS arrays
+    # left column: tail and pair in the top well, NMOS arrays centred under the pair
     margin = 2.6
     column = max(width_of(mirror), width_of(cascode) + 2.0 + width_of(driver), width_of(tail) + 2.0 + width_of(pair))
-    centre = snap(margin + column / 2)
     right = snap(margin + column + margin)
+    tail_x = margin
+    pair_x = snap(tail_x + width_of(tail) + 2.0)
+    pair_centre = snap(pair_x + width_of(pair) / 2)
+    tail_centre = snap(tail_x + width_of(tail) / 2)
+    driver_x = snap(right - margin - width_of(driver))
+    cascode_x = within(pair_centre, width_of(cascode), margin, driver_x - 2.0)
+    mirror_x = within(pair_centre, width_of(mirror), margin, right - margin)
+    n1_x = driver_x - 1.0
+    a_x = snap(cascode_x + width_of(cascode) - 3.0)
+    out_x = right + 1.0
+    vss_left, vss_right = 2.3, right - 2.3
+
     tie_1 = 1.0
     cascode_y = tie_1 + 1.6
     cascode_top = cascode_y + height_of(cascode)
     tie_2 = cascode_top + 1.0
     mirror_y = tie_2 + 1.6
-    tie_3 = mirror_y + height_of(mirror) + 1.0
+    tie_mid = mirror_y + height_of(mirror[:2]) + 1.0
+    mirror_upper_y = tie_mid + 1.6
+    tie_3 = mirror_upper_y + height_of(mirror[2:]) + 1.0
 
-    # right column: fold well beside the NMOS arrays, load and capacitor in the input well
+    # power-down switch above the driver, its drain dropping onto the driver's gate line
+    driver_gate = cascode_y + GATE_TRACK[1] + driver[0].width + 0.45
+    switch_x = snap(driver_x + width_of(driver) / 2 - 0.25)
+    switch_y = snap(cascode_y + height_of(driver) + 1.8)
+    pd_x, pd_top = switch(canvas, devices["xnpd"], switch_x, switch_y, driver_gate, vss_right + 0.5)
+
+    # right column: fold cascodes, fold sources and the load in their own well
     well_b = right + 2.5
+    rows_x = well_b + 2.6
     fold_cascode_y = 2.4
     fold_cascode_top = fold_cascode_y + height_of(fold_cascode)
-    strip_b = fold_cascode_top + 1.0
-    fold_y = strip_b + 1.6
-    well_b_top = fold_y + height_of(fold) + 2.4
-    well_a = max(tie_3 + 1.6, well_b_top + 2.0)
-    top_rows_y = well_a + 2.4
-    cell_top = max(top_rows_y + max(height_of(tail), height_of(pair), height_of(load)) + 2.4, well_a + length + 3.2)
+    strip_1 = fold_cascode_top + 1.0
+    fold_y = strip_1 + 1.6
+    fold_top = fold_y + height_of(fold)
+    strip_2 = fold_top + 1.0
+    load_y = strip_2 + 1.6
+    well_b_top = load_y + height_of(load) + 2.4
+    fold_cascode_centre = snap(rows_x + width_of(fold_cascode) / 2)
+    vbpl_x = rows_x + 1.5
 
-    cascode_x = snap(centre - (width_of(cascode) + 2.0 + width_of(driver)) / 2)
-    driver_x = snap(right - margin - width_of(driver))
-    n1_x = driver_x - 1.0
-    a_x = snap(cascode_x + width_of(cascode) - 3.0)
-    mirror_x = snap(centre - width_of(mirror) / 2)
-    tail_x = snap(centre - 1.0 - width_of(tail))
-    pair_x = centre + 1.0
-    out_x = right + 1.0
-    fold_x = fold_cascode_x = well_b + 2.6
-    load_x = right + 2.6
-    cell_right = snap(max(well_b + 2.6 + max(width_of(fold), width_of(fold_cascode)) + 2.6,
-                          load_x + width_of(load) + 2.6, load_x + side + 4.0))
+    # top well over both columns, with Cc at its right end above the load
+    well_a = max(tie_3 + 1.6, well_b_top + 2.0)
+    band_y = well_a + 2.4
+    strip_a = band_y + max(height_of(tail[:2]), height_of(pair[:2])) + 1.0
+    upper_y = strip_a + 1.6
+    rows_top = upper_y + max(height_of(tail[2:]), height_of(pair[2:]))
+    cell_top = max(rows_top + 2.4, well_a + length + 3.2)
+    cell_right = snap(max(rows_x + max(width_of(fold_cascode), width_of(fold), width_of(load)) + 2.6,
+                          vbpl_x + 5.5 + side + 1.6))
     cap_x = snap(cell_right - 1.6 - side)
     cap_y = snap(cell_top - 1.6 - length)
 
     # trunks on Metal3, known before the rows so that the tracks reach them
-    pair_centre = snap(pair_x + width_of(pair) / 2)
-    tail_centre = snap(tail_x + width_of(tail) / 2)
-    fold_cascode_centre = snap(fold_cascode_x + width_of(fold_cascode) / 2)
     trunks = [
         ("cxa", pair_centre - 1.0, cascode_y, cell_top), ("cxb", pair_centre + 1.0, cascode_y, cell_top),
-        ("inm", pair_centre - 3.0, top_rows_y, cell_top), ("inp", pair_centre + 3.0, top_rows_y, cell_top),
-        ("tail", centre, top_rows_y, top_rows_y + max(height_of(tail), height_of(pair))),
-        ("tmid", tail_centre + 0.6, top_rows_y, top_rows_y + height_of(tail)),
-        ("vbp", tail_centre - 2.0, top_rows_y, cell_top), ("vbpc", tail_centre - 3.2, top_rows_y, cell_top),
-        ("vbpl", snap(load_x + width_of(load) / 2), top_rows_y, cell_top),
+        ("inm", pair_centre - 3.0, band_y, cell_top), ("inp", pair_centre + 3.0, band_y, cell_top),
+        ("tail", pair_x - 1.0, band_y, rows_top), ("tmid", tail_centre + 0.6, band_y, rows_top),
+        ("vbp", tail_centre - 2.0, band_y, cell_top), ("vbpc", tail_centre - 3.2, band_y, cell_top),
         ("a", a_x, cascode_y, cascode_top), ("n1", n1_x, cascode_y, cascode_top),
-        ("a", fold_cascode_x + 1.5, fold_cascode_y, fold_cascode_top),
-        ("n1", fold_cascode_x + 3.5, fold_cascode_y, fold_cascode_top),
-        ("fmida", fold_cascode_centre - 1.0, fold_cascode_y, fold_y + height_of(fold)),
-        ("fmidb", fold_cascode_centre + 1.0, fold_cascode_y, fold_y + height_of(fold)),
+        ("pd", pd_x, 0.0, pd_top),
+        ("out", out_x, cascode_y, cell_top),
+        ("a", rows_x + 1.5, fold_cascode_y, fold_cascode_top),
+        ("n1", rows_x + 3.5, fold_cascode_y, fold_cascode_top),
+        ("fmida", fold_cascode_centre - 1.0, fold_cascode_y, fold_top),
+        ("fmidb", fold_cascode_centre + 1.0, fold_cascode_y, fold_top),
         ("vbpfc", fold_cascode_centre + 4.0, 0.0, fold_cascode_top),
-        ("vbpf", snap(fold_x + width_of(fold) - 3.0), 0.0, fold_y + height_of(fold)),
+        ("vbpf", snap(rows_x + width_of(fold) - 3.0), 0.0, fold_top),
+        ("vbpl", vbpl_x, load_y, cell_top),
     ]
-    trunks = [(net, x, TRUNK_WIDTH, low, high) for net, x, low, high in trunks]
+    trunks = [(net, snap(x), trunk_width(net), low, high) for net, x, low, high in trunks]
     vdd_left, vdd_well_b, vdd_right = 0.8, well_b + 0.8, cell_right - 0.8
-    vss_left, vss_right = 2.3, right - 2.3
-    trunks += [("out", out_x, RAIL_WIDTH, cascode_y, cell_top), ("vdd", vdd_left, RAIL_WIDTH, well_a, cell_top),
-               ("vdd", vdd_well_b, RAIL_WIDTH, 0.0, well_b_top), ("vdd", vdd_right, RAIL_WIDTH, 0.0, cell_top),
-               ("vss", vss_left, RAIL_WIDTH, 0.0, tie_3 + 0.6), ("vss", vss_right, RAIL_WIDTH, 0.0, tie_3 + 0.6)]
+    rails = [("vdd", vdd_left, well_a, cell_top), ("vdd", vdd_well_b, 0.0, well_b_top),
+             ("vdd", vdd_right, 0.0, cell_top), ("vss", vss_left, 0.0, tie_3 + 0.6), ("vss", vss_right, 0.0, tie_3 + 0.6)]
+    trunks += [(net, x, trunk_width(net, RAIL_WIDTH), low, high) for net, x, low, high in rails]
 
     # wells and ties
-    well(canvas, "vdd", well_b, 0.0, cell_right, well_b_top, strips=[strip_b])
-    well(canvas, "vdd", 0.0, well_a, cell_right, cell_top)
-    for y in (tie_1, tie_2, tie_3):
+    well(canvas, "vdd", well_b, 0.0, cell_right, well_b_top, strips=[strip_1, strip_2])
+    well(canvas, "vdd", 0.0, well_a, cell_right, cell_top, strips=[strip_a])
+    for y in (tie_1, tie_2, tie_mid, tie_3):
         tie(canvas, "p", "vss", 1.5, y, right - 1.5, y + 0.6)
 
     # device rows
-    place_rows(canvas, fold_cascode, fold_cascode_x, fold_cascode_y, trunks, (), 0.8)
-    place_rows(canvas, fold, fold_x, fold_y, trunks, (vdd_well_b, vdd_right), strip_b + 0.3, well_b_top - 0.8)
     place_rows(canvas, cascode, cascode_x, cascode_y, trunks, (n1_x,), tie_1 + 0.3, tie_2 + 0.3)
     place_rows(canvas, driver, driver_x, cascode_y, trunks, (n1_x, vss_right, out_x), tie_1 + 0.3)
-    place_rows(canvas, mirror, mirror_x, mirror_y, trunks, (vss_left, vss_right), tie_2 + 0.3, tie_3 + 0.3)
-    place_rows(canvas, tail, tail_x, top_rows_y, trunks, (vdd_left, centre), well_a + 0.8, cell_top - 0.8)
-    place_rows(canvas, pair, pair_x, top_rows_y, trunks, (centre,), well_a + 0.8, cell_top - 0.8)
-    place_rows(canvas, load, load_x, top_rows_y, trunks, (vdd_right, out_x), well_a + 0.8, cell_top - 0.8)
+    place_rows(canvas, mirror[:2], mirror_x, mirror_y, trunks, (vss_left, vss_right), tie_2 + 0.3, tie_mid + 0.3)
+    place_rows(canvas, mirror[2:], mirror_x, mirror_upper_y, trunks, (vss_left, vss_right), tie_mid + 0.3, tie_3 + 0.3)
+    place_rows(canvas, fold_cascode, rows_x, fold_cascode_y, trunks, (), 0.8, strip_1 + 0.3)
+    place_rows(canvas, fold, rows_x, fold_y, trunks, (vdd_well_b, vdd_right), strip_1 + 0.3, strip_2 + 0.3)
+    place_rows(canvas, load, rows_x, load_y, trunks, (vdd_well_b, vdd_right, out_x), strip_2 + 0.3, well_b_top - 0.8)
+    for half, y, down, up in ((slice(0, 2), band_y, well_a + 0.8, strip_a + 0.3),
+                              (slice(2, 4), upper_y, strip_a + 0.3, cell_top - 0.8)):
+        place_rows(canvas, tail[half], tail_x, y, trunks, (vdd_left, pair_x - 1.0), down, up)
+        place_rows(canvas, pair[half], pair_x, y, trunks, (pair_x - 1.0,), down, up)
     for net, x, width, low, high in trunks:
         canvas.wire("m3", net, False, x, low, high, width)
 
     # the cascodes reach the fold cascodes on Metal4
-    canvas.wire("m4", "a", True, fold_cascode_y + 3.0, a_x - 0.5, fold_cascode_x + 2.0, 0.5)
-    canvas.wire("m4", "n1", True, fold_cascode_y + 5.0, n1_x - 0.5, fold_cascode_x + 4.0, 0.5)
+    canvas.wire("m4", "a", True, fold_cascode_y + 3.0, a_x - 0.5, rows_x + 2.0, trunk_width("a"))
+    canvas.wire("m4", "n1", True, fold_cascode_y + 5.0, n1_x - 0.5, rows_x + 4.0, trunk_width("n1"))
 
-    # compensation capacitor beside the load, both plates reached from the left
+    # compensation capacitor above the load, both plates reached from the left
     mim = pcell("cmim", {"w": f"{side:.3f}u", "l": f"{length:.3f}u"})
     canvas.cell.add(gdstk.Reference(mim, (cap_x, cap_y)))
     canvas.box("m5", cap_x - 2.6, cap_y + 4.0, cap_x - 0.6, cap_y + 7.0, "cxb")
@@ -619,13 +685,15 @@ def main():
         canvas.square("tv1", cap_x - 3.0, y, 0.42)
 
     # rail trunks meet the ties through pads
-    ring_b = [0.8 + 3.0 * step for step in range(int(well_b_top // 3.0))] + [well_b_top - 0.8, strip_b + 0.3]
-    ring_a = [well_a + 0.8 + 3.0 * step for step in range(int((cell_top - well_a) // 3.0))] + [cell_top - 0.8]
+    ring_b = [0.8 + 3.0 * step for step in range(int(well_b_top // 3.0))]
+    ring_b += [well_b_top - 0.8, strip_1 + 0.3, strip_2 + 0.3]
+    ring_a = [well_a + 0.8 + 3.0 * step for step in range(int((cell_top - well_a) // 3.0))]
+    ring_a += [cell_top - 0.8, strip_a + 0.3]
     pads(canvas, "vdd", vdd_left, ring_a)
     pads(canvas, "vdd", vdd_well_b, ring_b)
     pads(canvas, "vdd", vdd_right, ring_a + ring_b)
     for x in (vss_left, vss_right):
-        pads(canvas, "vss", x, [tie_1 + 0.3, tie_2 + 0.3, tie_3 + 0.3])
+        pads(canvas, "vss", x, [tie + 0.3 for tie in (tie_1, tie_2, tie_mid, tie_3)])
 
     canvas.close_notches()
     canvas.vias()

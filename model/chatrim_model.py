@@ -264,20 +264,6 @@ def fit_open_loop(freq, gain):
                     zr=float(zeros[zeros.real > 0][0].real), pf=-real[2], zf=float(left[1])).check()
 
 
-def fit_divider(freq, beta):
-    """Fit the feedback factor to the loop gain over the open loop, up to the UGF."""
-    numerator, denominator = fit_rational(freq, beta, 1, 2)
-    zeros = np.roots(numerator)
-    poles = np.roots(denominator)
-    if len(zeros) != 1 or abs(zeros[0].imag) > 1e-6 * abs(zeros[0]) or zeros[0].real >= 0 \
-            or len(poles) != 2 or np.any(poles.real >= 0):
-        raise ModelError(f"divider fit does not give a left-half-plane zero and two stable poles: {zeros}, {poles}")
-    wb = math.sqrt((poles[0] * poles[1]).real)
-    zetab = -(poles[0] + poles[1]).real / (2 * wb)
-    return Divider(beta0=float(numerator[-1] / denominator[-1]), zb=float(-zeros[0].real), wb=wb,
-                   zetab=float(zetab)).check()
-
-
 # gain error
 
 def closed_loop_gain(beta, a0):

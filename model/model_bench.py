@@ -29,7 +29,6 @@ STEP_EDGES = (1e-6, 1.5e-6)
 STEP_STOP = 2e-6
 PRETRIM_FIGURES = ["offset_zero_positive", "offset_zero_negative", "offset_full_positive", "offset_full_negative"]
 FIT_SPAN = 2.5
-DIVIDER_SPAN = 1.0
 DEVICE_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 PROBE_VALUES = ["gm", "ids"]
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -305,9 +304,7 @@ def figures_of(groups, other, values, responses, loop_gain, noise, codes, circui
     _, unity = measure.openloop(freq, gain)
     band = freq <= FIT_SPAN * unity
     loop = model.fit_open_loop(freq[band], gain[band])
-    band = freq <= DIVIDER_SPAN * unity
-    divider = model.fit_divider(freq[band], loop_gain[band] / gain[band])
-    beta = divider.beta0
+    beta = float(np.real(loop_gain[0] / gain[0]))
     gains = {LEVELS[label]: float(np.real(measure.complex_column(table, "gain")[0]))
              for label, table in responses.items()}
 
@@ -355,10 +352,16 @@ def figures_of(groups, other, values, responses, loop_gain, noise, codes, circui
         ("pair_mhz", loop.wn / 2 / math.pi / 1e6, 4),
         ("pair_zeta", loop.zeta, 3),
         ("rhp_zero_mhz", loop.zr / 2 / math.pi / 1e6, 4),
-        ("beta0", divider.beta0, 4),
-        ("divider_zero_mhz", divider.zb / 2 / math.pi / 1e6, 4),
-        ("divider_poles_mhz", divider.wb / 2 / math.pi / 1e6, 4),
-        ("divider_zeta", divider.zetab, 3),
+        ("beta0", beta, 4),
+        ("loop_t0_db", 20 * math.log10(loop_gain_fit.a0), 4),
+        ("loop_p1_khz", loop_gain_fit.p1 / 2 / math.pi / 1e3, 4),
+        ("loop_mirror_pole_mhz", loop_gain_fit.pm / 2 / math.pi / 1e6, 4),
+        ("loop_mirror_zero_mhz", loop_gain_fit.zm / 2 / math.pi / 1e6, 4),
+        ("loop_far_pole_mhz", loop_gain_fit.pf / 2 / math.pi / 1e6, 4),
+        ("loop_far_zero_mhz", loop_gain_fit.zf / 2 / math.pi / 1e6, 4),
+        ("loop_pair_mhz", loop_gain_fit.wn / 2 / math.pi / 1e6, 4),
+        ("loop_pair_zeta", loop_gain_fit.zeta, 3),
+        ("loop_rhp_zero_mhz", loop_gain_fit.zr / 2 / math.pi / 1e6, 4),
         ("ugf_mhz", model.unity_gain_hz(loop) / 1e6, 4),
         ("gbw_gm_cc_mhz", gm_input / cc / 2 / math.pi / 1e6, 4),
         ("phase_margin_deg", pm, 4),

@@ -1,6 +1,7 @@
 .subckt chatrim_divider out tap vss
 * w 26u l 26u: 1.0 pf balances cf r1 against the tap's load (pair gate, switch, rppd),
-* found where the loop gain over the open loop stays nearest 1/4 up to 75 mhz; r1 cf is 6 ns
+* found where the loop gain over the open loop stays nearest 1/4 up to three times the
+* loop crossover; r1 cf is 6 ns
 xcf out tap cap_cmim w=26u l=26u
 
 * every unit w 4u l 15.2u: 1 kohm, for the noise of r1 || r2; 8 kohm in all draws 100 ua at 0.8 v

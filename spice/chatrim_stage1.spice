@@ -15,17 +15,17 @@ xpinp cxb inp tail vdd sg13_lv_pmos w=480u l=1u ng=48
 * w 288u l 2u: gm/id near 10, the density that keeps the fold knee under the n1 ceiling
 xpfa fmida vbpf vdd vdd sg13_lv_pmos w=288u l=2u ng=24
 xpfb fmidb vbpf vdd vdd sg13_lv_pmos w=288u l=2u ng=24
-* w 180u l 0.5u: knee under 0.17 v, short to keep n1 light
+* w 240u l 0.5u: knee under 0.16 v, short to keep n1 light
 xpfca a vbpfc fmida vdd sg13_lv_pmos w=240u l=0.5u ng=24
 xpfcb n1 vbpfc fmidb vdd sg13_lv_pmos w=240u l=0.5u ng=24
 
 * cascode mirror, cxb is the current-buffer node
 * the bottom gates hang on the diode cxa, not on a: the kit's long nmos threshold is too low
 * for a wide-swing mirror, whose a-side cascode sat in triode and left 5 to 14 mv of offset
-* w 400u l 2u: gm/id near 16 at 270 ua, knee under 0.16 v
+* w 520u l 2u: gm/id near 18 at 270 ua, knee under 0.16 v, wide so that cxb sits low at ff_hot
 xnmira cxa cxa vss vss sg13_lv_nmos w=520u l=2u ng=40
 xnmirb cxb cxa vss vss sg13_lv_nmos w=520u l=2u ng=40
-* w 240u l 2u: knee under 0.15 v so n1 clears it at fs_hot, gm/gds near 34
+* w 240u l 2u: knee under 0.165 v so n1 clears it at ff_hot, gm/gds near 34
 xncasa a a cxa vss sg13_lv_nmos w=240u l=2u ng=20
 xncasb n1 a cxb vss sg13_lv_nmos w=240u l=2u ng=20
 .ends

@@ -54,3 +54,20 @@ def test_config_keeps_the_source_and_adds_every_crossing(tmp_path):
     assert text.startswith('include = "signoff/chatrim.limits.toml"\n')
     for name, process, vdd, temp, passives, _ in crossings.CROSSINGS:
         assert f'name = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\nres = "{passives}"' in text
+
+
+def test_leakage_crossing_runs_pd_current_alone():
+    assert crossings.benches_at("ff_hot_high") == ["pd_current"]
+    assert {"function", "pd_current"} <= set(crossings.benches_at("ss_cold_high"))
+    names = [crossing[0] for crossing in crossings.CROSSINGS]
+    for name, benches in crossings.ONLY.items():
+        assert name in names
+        assert set(benches) <= set(crossings.BENCHES)
+
+
+def test_each_crossing_is_written_with_its_own_benches():
+    results = {name: {bench: ({"figure": "1"}, []) for bench in crossings.benches_at(name)}
+               for name, *_ in crossings.CROSSINGS}
+    section = crossings.render(results, "0000000").split("ff_hot_high\n-----------\n")[1]
+    assert "``pd_current``: figure 1." in section
+    assert "``openloop``" not in section

@@ -36,6 +36,35 @@ def test_characteristics_take_min_typ_max_in_either_order(name):
     assert sigma[2:5] == ["1", "1.1", "1.3"]
     negative = rows["Trim range, negative"]
     assert negative[2] == "-15.9" and negative[4] == "-14"
+    standby = rows["Power-down current"]
+    assert standby[2:5] == ["0.01", "0.01", "0.09"]
+    wake = rows["Wake-up time"]
+    assert wake[2:5] == ["0.4", "0.4", "0.8"]
+
+
+def write_noise_logs(spec, scale):
+    for index, corner in enumerate(datasheet.CORNERS):
+        folder = spec / "noise" / corner
+        folder.mkdir(parents=True)
+        lines = [f"input_noise_nv = {10 + index}"]
+        lines += [f"noise_{group}_nv = {scale * (position + 1)}" for position, (group, _) in
+                  enumerate(datasheet.NOISE_GROUPS)]
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_noise_table_reads_every_group_at_every_corner(tmp_path):
+    write_noise_logs(tmp_path, 0.5)
+    rows = table_rows(datasheet.noise_table(str(tmp_path)))
+    assert rows["ss_hot"][1] == "12"
+    assert rows["tt"][2:5] == ["0.5", "1", "1.5"]
+    assert len(rows["fs_hot"]) == 2 + len(datasheet.NOISE_GROUPS)
+
+
+def test_noise_table_fails_without_a_corner(tmp_path):
+    write_noise_logs(tmp_path, 0.5)
+    os.remove(tmp_path / "noise" / "ff_hot" / "post.log")
+    with pytest.raises(datasheet.measure.MeasureError):
+        datasheet.noise_table(str(tmp_path))
 
 
 def test_garbled_values_fail():

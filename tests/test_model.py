@@ -145,25 +145,6 @@ def real_pole_divider(beta0, zero_hz, low_hz, high_hz):
     return model.Divider(beta0=beta0, zb=TWO_PI * zero_hz, wb=wb, zetab=(low_hz + high_hz) / (2 * math.sqrt(low_hz * high_hz)))
 
 
-def test_divider_fit_recovers_its_doublet():
-    truth = real_pole_divider(0.25, 34e6, 43e6, 600e6)
-    freq = np.logspace(1, math.log10(8.6e7), 120)
-    fitted = model.fit_divider(freq, truth(2j * math.pi * freq))
-    assert fitted.beta0 == pytest.approx(0.25, rel=1e-4)
-    assert fitted.zb == pytest.approx(truth.zb, rel=0.01)
-    assert fitted.wb == pytest.approx(truth.wb, rel=0.01)
-    assert fitted.zetab == pytest.approx(truth.zetab, rel=0.02)
-
-
-def test_divider_fit_recovers_a_damped_pair():
-    truth = model.Divider(beta0=0.25, zb=TWO_PI * 200e6, wb=TWO_PI * 250e6, zetab=0.85)
-    freq = np.logspace(1, math.log10(2e8), 160)
-    fitted = model.fit_divider(freq, truth(2j * math.pi * freq))
-    assert fitted.zb == pytest.approx(truth.zb, rel=0.01)
-    assert fitted.wb == pytest.approx(truth.wb, rel=0.01)
-    assert fitted.zetab == pytest.approx(0.85, rel=0.01)
-
-
 def test_divider_with_real_poles_keeps_both_corners():
     divider = real_pole_divider(0.25, 34e6, 43e6, 600e6)
     poles = sorted(-np.roots(divider.polynomials()[1]).real / TWO_PI)

@@ -1,6 +1,6 @@
 # chatrim
 
-chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG13G2 low-voltage devices at 1.2 V. It is closed in a non-inverting gain of 4 by an rppd divider and drives the 2 pF hold capacitor of a sampler, with inputs from 0.05 to 0.2 V and outputs from 0.2 to 0.8 V. The first stage is a PMOS pair folded into a cascoded NMOS mirror, and the second stage is an NMOS common source. The second stage is compensated by a current buffer: the 1.2 pF Miller capacitor returns into the source of the output-side NMOS cascode. A 6-bit sign-magnitude current DAC injects its correction into the same low-impedance cascode sources. Its code is found on the tester by a six-clock successive-approximation search in SystemVerilog and is then held in fuses.
+chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG13G2 low-voltage devices at 1.2 V. It is closed in a non-inverting gain of 4 by an rppd divider and drives the 2 pF hold capacitor of a sampler, with inputs from 0.05 to 0.2 V and outputs from 0.2 to 0.8 V. The first stage is a PMOS pair folded into a cascoded NMOS mirror, and the second stage is an NMOS common source. The second stage is compensated by a current buffer: the 4.1 pF Miller capacitor returns into the source of the output-side NMOS cascode. A 6-bit sign-magnitude current DAC injects its correction into the same low-impedance cascode sources. Its code is found on the tester by a six-clock successive-approximation search in SystemVerilog and is then held in fuses.
 
 ```
  ibias 10 uA ──► bias ──► tail, fold, cascode, load and DAC gate voltages
@@ -77,13 +77,13 @@ make test    # the core's layout, pytest, the own rule check, then signoff run o
 
 | Block | File | Contents |
 |---|---|---|
-| bias | spice/chatrim_bias.spice | 10 uA reference diode, NMOS copies, wide-swing tail and fold references, cascode gate diodes, the load reference (44 uA at tt) and the DAC reference |
-| input stage | spice/chatrim_stage1.spice | 100 uA cascoded PMOS tail, PMOS pair 120 um by 1 um with bulks at vdd, 100 uA cascoded PMOS fold sources, NMOS cascode mirror (240 um by 2 um bottom pair, 200 um by 1.5 um cascodes) |
-| second stage | spice/chatrim_stage2.spice | NMOS common source 30 um by 0.13 um, one 288 um by 1 um PMOS load, 356 uA at tt (sized for 240 uA, see the design notes, Bias copies of unequal width) |
-| core | spice/chatrim_core.spice | both stages and the 1.2 pF Cc, top plate on out and bottom plate on cxb |
-| trim DAC | spice/chatrim_trimdac.spice | binary sources of 2 to 32 atoms (one LSB is two atoms of 0.27 uA), a one-atom half LSB in mission mode, NMOS steering |
-| switch | spice/chatrim_switch.spice | three transmission gates, the mode inverter, the detector park device and the inverter pair |
-| divider | spice/chatrim_divider.spice | eight 2 kOhm rppd units, six above the tap and two below, and a 0.34 pF MIM across the top leg that balances the tap's load |
+| bias | spice/chatrim_bias.spice | low-voltage cascoded 10 uA reference (shared cascode line ncas), copies of 5 um fingers each with its cascode (tail 10 uA, load 30 uA, fold 10 uA, DAC 10 uA), plain cascode gate copies, wide-swing tail and fold references, the power-down switches |
+| input stage | spice/chatrim_stage1.spice | 240 uA cascoded PMOS tail, PMOS pair 480 um by 1 um with bulks at vdd, 150 uA cascoded PMOS fold sources, NMOS cascode mirror (520 um by 2 um bottom pair, 240 um by 2 um cascodes) |
+| second stage | spice/chatrim_stage2.spice | NMOS common source 20 um by 0.13 um, one 360 um by 1 um PMOS load (300 uA), the power-down pull-down of n1 |
+| core | spice/chatrim_core.spice | both stages and the 4.1 pF Cc, top plate on out and bottom plate on cxb |
+| trim DAC | spice/chatrim_trimdac.spice | binary sources of 2 to 32 atoms (one LSB is two atoms of 0.63 uA), a one-atom half LSB in mission mode, NMOS steering sized with each weight |
+| switch | spice/chatrim_switch.spice | three transmission gates, the mode inverter, the detector park devices, the inverter pair and the power-down switch on out |
+| divider | spice/chatrim_divider.spice | eight 1 kOhm rppd units, six above the tap and two below, and a 1.0 pF MIM across the top leg that balances the tap's load |
 | amplifier | spice/chatrim_amp.spice | the blocks with estimated wire loads between them, tap and fb as ports |
 | top | spice/chatrim.spice | chatrim_amp with fb tied to tap |
 | core layout | layout/chatrim_core.py | gdstk script that draws chatrim_core from the netlist's sizes |
@@ -106,12 +106,13 @@ The core is drawn by `layout/chatrim_core.py`, which reads every width, length a
 | Port | Direction | Range | Use |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | analog supply |
-| ibias | input | 10 uA into the IP | reference current |
+| ibias | input | 10 uA into the IP | reference current, from the chip's PMOS mirror |
+| pd | logic input | vss or vdd | 1 powers the amplifier down |
 | inp | input | 0.05 to 0.2 V | signal, 0.125 V from the tester during trim |
-| out | output | 0.2 to 0.8 V | to the 2 pF hold capacitor |
+| out | output | 0.2 to 0.8 V | to the 2 pF hold capacitor, held at vss in power-down |
 | trim_en | logic input | vss or vdd | 1 selects trim mode |
 | code5 to code0 | logic input | vss or vdd | code5 is the sign, code4 to code0 the magnitude |
-| det | logic output | vss or vdd | 1 when out is above the detector threshold |
+| det | logic output | vss or vdd | 1 when out is above the detector threshold, 0 in power-down |
 
 chatrim_amp adds tap (the divider's middle node) and fb (the switch's feedback input).
 
@@ -121,7 +122,7 @@ In trim mode the switch shorts inm to inp, opens the loop and joins out to the d
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/`, with inp driven through 1 kOhm with 1 ns edges, the 2 pF load drawn as a cap_cmim and the 10 uA reference from the bench. `benches/measure.py` reads what each deck writes and prints the figures. The trim and function benches run the logic by d_cosim with Icarus at a 50 kHz clock, start from a supply ramp with reset held, and drive the analog pins through transistor buffers on vdd. The bias block has no self-biased loop, so no start-up row applies, and the supply ramp of the function bench shows the power-up. The rppd units make thermal noise in .noise: one 3 kOhm unit run alone at typical gave 7.05 nV/rtHz, as 4kTR does. The headroom rows are voltages between labelled nets, so they hold on the extracted core: each subtracts the largest saturation voltage of its devices over the corners on the schematic (0.17 V for the pair, 0.15 V for the NMOS cascode, 0.36 V for the fold source and its cascode, 0.21 V for the load).
+Each bench is a plain ngspice deck under `benches/`, with inp driven through 1 kOhm with 1 ns edges, the 2 pF load drawn as a cap_cmim and the 10 uA reference from the bench. `benches/measure.py` reads what each deck writes and prints the figures. The trim and function benches run the logic by d_cosim with Icarus at a 50 kHz clock, start from a supply ramp with reset held, and drive the analog pins through transistor buffers on vdd. The bias block has no self-biased loop, so no start-up row applies, and the supply ramp of the function bench shows the power-up. The benches that exercise pd drive ibias from a PMOS mirror on vdd, as the chip does, because an ideal source into the opened pin has no solution, and count every current from vdd, the mirror's copy into the pin included. The rppd units make thermal noise in .noise: one 3 kOhm unit run alone at typical gave 7.05 nV/rtHz, as 4kTR does. The headroom rows are voltages between labelled nets, so they hold on the extracted core: each subtracts the largest saturation voltage of its devices over the corners on the schematic (0.15 V for the pair, 0.165 V for the NMOS cascode, 0.365 V for the fold source and its cascode, 0.19 V for the load).
 
 | Bench | Rows | Analysis |
 |---|---|---|
@@ -132,10 +133,32 @@ Each bench is a plain ngspice deck under `benches/`, with inp driven through 1 k
 | pretrim | offset_pretrim, trim_range_pos, trim_range_neg, trim_range_sigmas | DC at codes +0, -0, +31 and -31, and the detector threshold |
 | trim | offset_trimmed | transient with the logic, 20 mismatch samples |
 | function | function_typ, function | transient with the logic, then the three mission inputs |
-| noise, psrr | stretch rows | .noise and AC in closed loop |
+| noise, psrr | stretch rows | .noise and AC in closed loop, .noise by device at 1 MHz |
+| pd_current | pd_current | transient in power-down, ibias from a PMOS mirror |
+| wake | wake | transient, pd falls at inp 0.05 and 0.2 V, ibias from a PMOS mirror |
+| modechange | pd_mission_recovery, pd_search_code, pd_trim_current | transient at tt with the logic: pd in mission mode, pd during a search then a new search, pd with trim_en high |
+| bias | bias_lines | operating point in mission mode |
 | model (command) | model_settling, model_posttrim_yield, model_settling_corners | block runs, fit, model figures and its own transistor step, every corner |
 | trim_logic, trim_reset (command) | logic_bench, logic_reset | Icarus, no corner |
 | trim_flow (command) | flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | OpenROAD flow and OpenSTA, no analog corner |
+
+The noise bench runs .noise twice. The sweep from 10 kHz to 10 MHz gives input_noise_nv, and a run at 1 MHz alone writes the output noise of every device. The post reads the netlist that the run used (run.sp and cells.spice in the run folder), sums the devices' totals in power by group and refers each group to the input through the gain at 1 MHz. The parts that ngspice prints under each total are never added. The core's devices are grouped by the nets on their terminals, because the extracted core has one renamed device a finger, and the other blocks are grouped by instance.
+
+| Group | Devices |
+|---|---|
+| pair | core PMOS with the gate on inp or inm |
+| mirror | core NMOS with the gate on cxa and a terminal on vss |
+| fold | core PMOS with the gate on vbpf |
+| cascode | core PMOS with the gate on vbpfc, core NMOS with the gate on a |
+| tail | core PMOS with the gate on vbp or vbpc |
+| stage2 | core NMOS with the gate on n1 and PMOS with the gate on vbpl, each with a terminal on out |
+| core_other | the rest of the core: dummies, the power-down device and the series resistance of Cc |
+| divider, switch, bias, dac | every device of the block |
+| other | everything outside the blocks, such as the load capacitor |
+
+Each group is printed as noise_GROUP_nv, and their sum in power as noise_groups_nv. The post fails when the sum differs from input_noise_nv by more than 1 %, when a noise vector belongs to no device of the netlist, or when a MOS device or an rppd unit has no noise in the run.
+
+The bias bench takes the operating point in mission mode and probes the bottom device of each NMOS copy in the bias block by name. The post finds each copy's line through its cascode on ncas and sets its design to the reference current times the copy's width over the reference's width at the same length (10 uA on vbp, vbpf and vbpd, 30 uA on vbpl, 5 uA on vbpc and 10 uA on vbpfc). The row bias_lines takes the worst deviation of the cascoded lines. The plain copies on vbpc and vbpfc are printed only, since only their voltage matters.
 
 Design failures met on the way, with their causes and fixes, are in doc/design_notes.rst, the review findings with the run that covers each are in doc/design_review.rst, and the figures at the crossings of the ranges are in doc/crossings.rst.
 
