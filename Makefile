@@ -9,7 +9,7 @@ CORE_GDS := build/gds/chatrim_core.gds
 include rtl/build.mk
 include production/production.mk
 
-.PHONY: all main test pytest signoff sizing crossings layout kit-rules flow tools clean trim trim-verify trim-lot trim-drift trim-codes
+.PHONY: all main test pytest signoff sizing crossings layout layout-png kit-rules flow tools clean trim trim-verify trim-lot trim-drift trim-codes
 
 all: rtl layout
 
@@ -31,6 +31,10 @@ signoff: tools rtl layout
 # the drawn core, from the netlist's sizes
 layout:
 	$(PYTHON_EXE) layout/chatrim_core.py
+
+# the layout picture of the README and the datasheet, outside CI
+layout-png: layout
+	$(PYTHON_EXE) layout/layout_png.py $(CORE_GDS) doc/chatrim_core_layout.png
 
 # the project's own measure of LU.b and the wide-metal spacing rules
 kit-rules: layout

@@ -554,15 +554,15 @@ def main():
     ports, devices = read_netlist()
     canvas = Canvas()
 
-    # the pair, tail and bottom mirror in four rows, split in halves by a tie strip
-    pair = build(devices, pair_rows(devices, "xpinm", "xpinp", 4), "vdd", "p")
-    tail = build(devices, stack_rows(devices, "xptail", "xptcas", 4), "vdd", "p")
-    mirror = build(devices, abba_rows(devices, "xnmira", "xnmirb", 4), "vss", "n")
-    cascode = build(devices, abba_rows(devices, "xncasa", "xncasb", 2), "vss", "n")
+    # the pair, tail and bottom mirror in two rows, split by a tie strip, the rest in one
+    pair = build(devices, pair_rows(devices, "xpinm", "xpinp", 2), "vdd", "p")
+    tail = build(devices, stack_rows(devices, "xptail", "xptcas", 2), "vdd", "p")
+    mirror = build(devices, abba_rows(devices, "xnmira", "xnmirb", 2), "vss", "n")
+    cascode = build(devices, abba_rows(devices, "xncasa", "xncasb", 1), "vss", "n")
     driver = build(devices, split_rows(devices, "xndrv", 1), "vss", "n")
-    fold_cascode = build(devices, abba_rows(devices, "xpfca", "xpfcb", 2), "vdd", "p")
-    fold = build(devices, abba_rows(devices, "xpfa", "xpfb", 2), "vdd", "p")
-    load = build(devices, split_rows(devices, "xpload", 2), "vdd", "p")
+    fold_cascode = build(devices, abba_rows(devices, "xpfca", "xpfcb", 1), "vdd", "p")
+    fold = build(devices, abba_rows(devices, "xpfa", "xpfb", 1), "vdd", "p")
+    load = build(devices, split_rows(devices, "xpload", 1), "vdd", "p")
     side, length = devices["xcc"]["w"], devices["xcc"]["l"]
 
     # left column: tail and pair in the top well, NMOS arrays centred under the pair
@@ -586,9 +586,9 @@ def main():
     cascode_top = cascode_y + height_of(cascode)
     tie_2 = cascode_top + 1.0
     mirror_y = tie_2 + 1.6
-    tie_mid = mirror_y + height_of(mirror[:2]) + 1.0
+    tie_mid = mirror_y + height_of(mirror[:len(mirror) // 2]) + 1.0
     mirror_upper_y = tie_mid + 1.6
-    tie_3 = mirror_upper_y + height_of(mirror[2:]) + 1.0
+    tie_3 = mirror_upper_y + height_of(mirror[len(mirror) // 2:]) + 1.0
 
     # power-down switch above the driver, its drain dropping onto the driver's gate line
     driver_gate = cascode_y + GATE_TRACK[1] + driver[0].width + 0.45
@@ -613,9 +613,9 @@ def main():
     # top well over both columns, with Cc at its right end above the load
     well_a = max(tie_3 + 1.6, well_b_top + 2.0)
     band_y = well_a + 2.4
-    strip_a = band_y + max(height_of(tail[:2]), height_of(pair[:2])) + 1.0
+    strip_a = band_y + max(height_of(tail[:len(tail) // 2]), height_of(pair[:len(pair) // 2])) + 1.0
     upper_y = strip_a + 1.6
-    rows_top = upper_y + max(height_of(tail[2:]), height_of(pair[2:]))
+    rows_top = upper_y + max(height_of(tail[len(tail) // 2:]), height_of(pair[len(pair) // 2:]))
     cell_top = max(rows_top + 2.4, well_a + length + 3.2)
     cell_right = snap(max(rows_x + max(width_of(fold_cascode), width_of(fold), width_of(load)) + 2.6,
                           vbpl_x + 5.5 + side + 1.6))
@@ -654,15 +654,15 @@ def main():
     # device rows
     place_rows(canvas, cascode, cascode_x, cascode_y, trunks, (n1_x,), tie_1 + 0.3, tie_2 + 0.3)
     place_rows(canvas, driver, driver_x, cascode_y, trunks, (n1_x, vss_right, out_x), tie_1 + 0.3)
-    place_rows(canvas, mirror[:2], mirror_x, mirror_y, trunks, (vss_left, vss_right), tie_2 + 0.3, tie_mid + 0.3)
-    place_rows(canvas, mirror[2:], mirror_x, mirror_upper_y, trunks, (vss_left, vss_right), tie_mid + 0.3, tie_3 + 0.3)
+    place_rows(canvas, mirror[:len(mirror) // 2], mirror_x, mirror_y, trunks, (vss_left, vss_right), tie_2 + 0.3, tie_mid + 0.3)
+    place_rows(canvas, mirror[len(mirror) // 2:], mirror_x, mirror_upper_y, trunks, (vss_left, vss_right), tie_mid + 0.3, tie_3 + 0.3)
     place_rows(canvas, fold_cascode, rows_x, fold_cascode_y, trunks, (), 0.8, strip_1 + 0.3)
     place_rows(canvas, fold, rows_x, fold_y, trunks, (vdd_well_b, vdd_right), strip_1 + 0.3, strip_2 + 0.3)
     place_rows(canvas, load, rows_x, load_y, trunks, (vdd_well_b, vdd_right, out_x), strip_2 + 0.3, well_b_top - 0.8)
-    for half, y, down, up in ((slice(0, 2), band_y, well_a + 0.8, strip_a + 0.3),
-                              (slice(2, 4), upper_y, strip_a + 0.3, cell_top - 0.8)):
-        place_rows(canvas, tail[half], tail_x, y, trunks, (vdd_left, pair_x - 1.0), down, up)
-        place_rows(canvas, pair[half], pair_x, y, trunks, (pair_x - 1.0,), down, up)
+    for lower, y, down, up in ((True, band_y, well_a + 0.8, strip_a + 0.3), (False, upper_y, strip_a + 0.3, cell_top - 0.8)):
+        for rows, x, sides in ((tail, tail_x, (vdd_left, pair_x - 1.0)), (pair, pair_x, (pair_x - 1.0,))):
+            half = rows[:len(rows) // 2] if lower else rows[len(rows) // 2:]
+            place_rows(canvas, half, x, y, trunks, sides, down, up)
     for net, x, width, low, high in trunks:
         canvas.wire("m3", net, False, x, low, high, width)
 
