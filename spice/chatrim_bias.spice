@@ -33,22 +33,22 @@ xndacc vbpd ncas ndac vss sg13_lv_nmos w=5u l=0.5u
 xnpc vbpc ngate vss vss sg13_lv_nmos w=2.5u l=2u
 xnfc vbpfc ngate vss vss sg13_lv_nmos w=5u l=2u
 
-* tail reference, a twenty-fourth of the tail with its own density so the vsd of both match
-xptref ptmid vbp vdd vdd sg13_lv_pmos w=15u l=0.5u ng=2
-xptcas vbp vbpc ptmid vdd sg13_lv_pmos w=15u l=0.5u ng=2
+* tail reference, one finger of the tail and its cascode, a twenty-fourth, at the tail's density
+xptref ptmid vbp vdd vdd sg13_lv_pmos w=15u l=0.5u
+xptcas vbp vbpc ptmid vdd sg13_lv_pmos w=15u l=0.5u
 
 * tail cascode gate, one vsd of margin below the cascode gate-source voltage
 xppc vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=1u
 
-* second-stage load reference, same finger as the load
-xpload vbpl vbpl vdd vdd sg13_lv_pmos w=36u l=1u ng=3
+* second-stage load reference, two fingers of the load
+xpload vbpl vbpl vdd vdd sg13_lv_pmos w=36u l=1u ng=2
 
 * dac reference, sixteen atoms of the dac's own size
 xpdac vbpd vbpd vdd vdd sg13_lv_pmos w=1u l=4u m=16
 
-* fold reference, a fifteenth of a fold source and its cascode
-xpfref pfmid vbpf vdd vdd sg13_lv_pmos w=19.2u l=2u
-xpfcas vbpf vbpfc pfmid vdd sg13_lv_pmos w=16u l=0.5u
+* fold reference, one finger of a fold source and of its cascode, a sixteenth
+xpfref pfmid vbpf vdd vdd sg13_lv_pmos w=18u l=2u
+xpfcas vbpf vbpfc pfmid vdd sg13_lv_pmos w=15u l=0.5u
 
 * fold cascode gate
 * w 3u l 2u: splits the fold stack so source and cascode each keep 60 mv above their knees
