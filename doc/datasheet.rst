@@ -1,7 +1,7 @@
 chatrim datasheet
 =================
 
-chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG13G2 low-voltage devices at 1.2 V. It is closed in a non-inverting gain of 4 by an rppd divider and drives the 2 pF hold capacitor of a sampler, with inputs from 0.05 to 0.2 V and outputs from 0.2 to 0.8 V. The first stage is a PMOS pair folded into a cascoded NMOS mirror, and the second stage is an NMOS common source whose 1.2 pF Miller capacitor returns through the output-side NMOS cascode (current-buffer compensation). The input offset is nulled by a 6-bit sign-magnitude current DAC whose code is found on the tester by a six-clock successive-approximation search and then held in fuses.
+chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG13G2 low-voltage devices at 1.2 V. It is closed in a non-inverting gain of 4 by an rppd divider and drives the 2 pF hold capacitor of a sampler, with inputs from 0.05 to 0.2 V and outputs from 0.2 to 0.8 V. The first stage is a PMOS pair folded into a cascoded NMOS mirror, and the second stage is an NMOS common source whose 4.1 pF Miller capacitor returns through the output-side NMOS cascode (current-buffer compensation). The input offset is nulled by a 6-bit sign-magnitude current DAC whose code is found on the tester by a six-clock successive-approximation search and then held in fuses.
 
 Block diagram
 -------------
@@ -30,9 +30,10 @@ Pins
 Pin            Direction Range                  Function
 ============== ========= ====================== ==================================================
 vdd, vss       supply    1.08 to 1.32 V         analog supply
-ibias          input     10 uA into the IP      reference current
+ibias          input     10 uA into the IP      reference current, from the chip's PMOS mirror
+pd             input     logic                  1 powers the amplifier down
 inp            input     0.05 to 0.2 V          signal input, 0.125 V from the tester during trim
-out            output    0.2 to 0.8 V           to the 2 pF hold capacitor
+out            output    0.2 to 0.8 V           to the 2 pF hold capacitor, held at vss in power-down
 clk            input     logic                  trim clock, 50 kHz on the tester
 rst_n          input     logic                  asynchronous reset of the trim logic, active low
 start          input     logic                  trim request
@@ -60,93 +61,111 @@ tester input during trim         0.125 V through 1 kOhm
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from ``signoff run signoff/chatrim.toml`` on the tree of commit 2d07e57, unless a paragraph names another run. The core (both stages and Cc) is extracted from its layout with its wiring capacitance, and the bias, DAC, switch and divider are schematics with estimated wire loads. Minimum and maximum are taken over the nine corners of the configuration: tt (1.2 V, 27 C), ss and ff at their supply ends and -40 and 85 C, and sf and fs at 1.08 V, -40 and 85 C. The typical value is tt. Rows read on 20 mismatch samples give their extremes over the samples. Input noise is an estimate from .noise in closed loop, with the 1 kOhm source kept out.
+Every figure in this section comes from ``signoff run signoff/chatrim.toml`` on the tree of commit acc2fb2, unless a paragraph names another run. The core (both stages and Cc) is extracted from its layout with its wiring capacitance, and the bias, DAC, switch and divider are schematics with estimated wire loads. Minimum and maximum are taken over the nine corners of the configuration: tt (1.2 V, 27 C), ss and ff at their supply ends and -40 and 85 C, and sf and fs at 1.08 V, -40 and 85 C. The typical value is tt. Rows read on 20 mismatch samples give their extremes over the samples. Input noise is an estimate from .noise in closed loop, with the 1 kOhm source kept out.
 
 .. include:: datasheet_characteristics.rst
 
 The trim logic was run through the kit's stock OpenROAD flow at a 50 MHz clock, a thousand times the tester clock. The routed block has no router violation and, with a 5 % derate, a worst setup slack of 9.57 ns and hold slack of 0.36 ns with the slow library, and 9.82 ns and 0.15 ns with the fast library (bench trim_flow of the same run). Its self-checking testbench passed 58,402 checks and its reset test found no unknown output.
+
+Noise by device group
+---------------------
+
+The noise bench refers the noise of every device at 1 MHz to the input and sums it by group in power. The core's devices are grouped by the nets on their terminals, so the extracted fingers fall in the same groups as the schematic's devices.
+
+.. include:: datasheet_noise.rst
+
+The pair, the bottom mirror, the fold sources and the divider give nearly equal shares. The divider's share is the thermal noise of its two legs in parallel (1.5 kOhm), and a fifth to a quarter of the pair's, the mirror's and the fold sources' power at 1 MHz is induced gate noise of their large gates.
+
+Power-down
+----------
+
+pd high cuts the reference at the ibias pin, so the chip's PMOS mirror that feeds it rises to its rail and stops. It pulls every PMOS gate line of the bias block to vdd, the shared cascode line, the bottom gate line of the reference and n1 to vss, holds out at vss through a switch of about 3 kOhm, which discharges the hold capacitor and the divider, and holds det low. pd overrides trim mode: a search that runs while pd is high gives a code that the tester must discard, and a new search after pd falls gives the undisturbed code (mode-change bench at tt). The fused code comes back on code[5:0] unchanged, since the fuses are outside the IP.
+
+.. include:: datasheet_power_down.rst
+
+The current is all current from vdd with pd high, the mirror's copy into the ibias pin included, read from a transient. The wake-up time runs from pd falling until out stays within 0.1 % of its final value. At ff, 85 C and 1.32 V, a crossing that no corner runs, the power-down current is PD_CROSSING (``make crossings``).
 
 Model
 -----
 
 model/chatrim_model.py gives the open loop as
 
-    H(s) = A0 (1 + s/zm) (1 - s/zr) / ((1 + s/p1) (1 + s/pm) (1 + 2 zeta s/wn + s^2/wn^2))
+    H(s) = A0 (1 + s/zm) (1 + s/zf) (1 - s/zr) / ((1 + s/p1) (1 + s/pm) (1 + s/pf) (1 + 2 zeta s/wn + s^2/wn^2))
 
-with the dominant pole p1 of the Miller capacitor, the complex pair wn and zeta that current-buffer compensation leaves, a doublet pm, zm of the mirror side and a right-half-plane zero zr above the pair. The feedback factor is beta0 (1 + s/zb) / ((1 + s/pb) (1 + s/ps)), the divider with Cf and the tap's load. The closed loop is H/(1 + beta H), and its 0.1 % settling time is read from the step response, taken slew-limited where the linear response is faster than the slew rate. Slew comes from the tail, fold and second-stage currents. Gain error comes from the loop gain at each input and from the divider's ratio and its mismatch. Noise is a white level and a 1/f corner fitted to the .noise run. The offset sigma sums the threshold and current-factor mismatch of the pair, the fold sources and the bottom mirror through their gm over the pair's gm, from their areas and the kit's coefficients. Its draw of 200,000 parts (seed 20261225) runs the search on every part with the DAC's own atom mismatch, then adds the half LSB of mission mode.
+with the dominant pole p1 of the Miller capacitor, the complex pair wn and zeta that current-buffer compensation leaves, a doublet pm, zm of the mirror side, a second doublet pf, zf above it, and a right-half-plane zero zr set by the second stage's transconductance against the capacitance at n1. The loop gain T of the loop bench is fitted in the same form, and the closed loop is T/(1 + T) over the feedback factor beta0, the ratio of the loop gain to the open loop at DC. Its 0.1 % settling time is read from the step response, taken slew-limited where the linear response is faster than the slew rate. Slew comes from the tail, fold and second-stage currents. Gain error comes from the loop gain at each input and from the divider's ratio and its mismatch. Noise is a white level and a 1/f corner fitted to the .noise run. The offset sigma sums the threshold and current-factor mismatch of the pair, the fold sources and the bottom mirror through their gm over the pair's gm, from their areas and the kit's coefficients. Its draw of 200,000 parts (seed 20261225) runs the search on every part with the DAC's own atom mismatch, then adds the half LSB of mission mode.
 
-The command bench ``model`` fits these parameters at every corner from its own block runs (operating point, open loop, loop gain, .noise and the codes at the pins), on the extracted core, and runs its own transistor step. At tt: A0 68.9 dB, p1 37.0 kHz, pm 59.0 MHz, zm 94.2 MHz, wn 369 MHz with zeta 0.36, zr 279 MHz, beta0 0.250, zb 34.4 MHz, pb 43.6 MHz and ps 609 MHz.
+The command bench ``model`` fits these parameters at every corner from its own block runs (operating point, open loop, loop gain, .noise and the codes at the pins), on the extracted core, and runs its own transistor step. At tt: A0 70.7 dB, p1 24.2 kHz, pm 47.0 MHz, zm 55.2 MHz, pf 155 MHz, zf 291 MHz, wn 268 MHz with zeta 0.095, zr 197 MHz and beta0 0.250. The fitted loop gain puts the closed loop's slowest pole at 20.4 MHz, beside the loop's 20.8 MHz crossover.
 
 .. include:: datasheet_model.rst
 
-The model's UGF and phase margin are read at inp 0.125 V and the transistors' at the worst of three inputs. Its noise is a fit to the same .noise run, so it agrees at 1 MHz by construction. Its pre-trim sigma is 22 % below the 20 transistor samples and 13 % below 80 samples at tt (1.02 mV, design notes, Extracted core against the schematic). Its output error is that of a part without mismatch, trimmed to the ideal code.
+The model's UGF and phase margin are read at inp 0.125 V and the transistors' at the worst of three inputs. Its noise is a fit to the same .noise run, so it agrees at 1 MHz by construction. Its pre-trim sigma (0.44 mV at tt) is 3 % below the 20 transistor samples. Its output error is that of a part without mismatch, trimmed to the ideal code.
 
 Offset and trim
 ---------------
 
 .. image:: plots/offset_code.png
 
-The offset at the pins moves by 0.65 mV per code at tt (0.45 mV at ss_cold, 0.70 mV at ss_hot), with the half LSB of mission mode on either side of the zero codes (``make trim-codes SAMPLE=0``, tt without mismatch). The full range is 20.5 mV either way at tt and at least 13.5 mV at ss_cold.
+The offset at the pins moves by 0.59 mV per code at tt, with the half LSB of mission mode on either side of the zero codes (``make trim-codes SAMPLE=0``, tt without mismatch, commit acc2fb2). The model reads one LSB as 0.49 mV at ss_cold and 0.66 mV at ss_hot. The full range is 17.8 mV either way at tt and at least 14.9 mV at ss_cold over 20 samples.
 
 .. image:: plots/offset_histograms.png
 
-Over 20 transistor samples at tt the pre-trim sigma is 1.13 mV and the trimmed offset lies between -0.30 and 0.29 mV. The model's draw of 200,000 parts puts the trimmed offset between -0.36 and 0.36 mV at tt, with a sigma of 0.19 mV, and every part within 0.6 mV at every corner. No part of the draw reaches full scale.
+Over 20 transistor samples at tt the pre-trim sigma is 0.45 mV and the trimmed offset lies between -0.27 and 0.24 mV. The model's draw of 200,000 parts puts the trimmed offset within 0.31 mV at tt, with a sigma of 0.17 mV, and every part within 0.6 mV at every corner. No part of the draw reaches full scale.
 
 Output error over mismatch
 --------------------------
 
-The divider sits outside the trim loop, so its own mismatch reaches the output untrimmed. The kit's rppd mismatch gives each 2 kOhm unit 0.30 % (40 samples of two units, run by hand), and the ratio of six units over two a sigma of 0.18 %, which is 1.4 mV at 0.8 V. The model adds it to the trimmed offset and to the loop-gain error (0.22 % at tt, 0.27 % at ss_hot): the 99th percentile of the worst output error at 0.05, 0.125 and 0.2 V is 4.1 mV at tt and at most 4.2 mV over the corners, and 99.99 % of the parts are within 6 mV.
+The divider sits outside the trim loop, so its own mismatch reaches the output untrimmed. The model takes the ratio's sigma from the kit's rppd coefficients and the units' area, 0.12 % for six 1 kOhm units (4 um by 15.2 um) over two, which is 0.96 mV at 0.8 V. It adds that to the trimmed offset and to the loop-gain error (0.16 % at tt, 0.26 % at ff_hot): the 99th percentile of the worst output error at 0.05, 0.125 and 0.2 V is 3.1 mV at tt and at most 3.5 mV over the corners (ff_hot), and every part of the draw is within 6 mV.
 
-``make trim-lot SAMPLES=20`` ran the tester sequence on the first 20 mismatch samples at tt, with the core extracted and every block sampled, the divider included (commit 2d07e57). Every part passed.
+``make trim-lot SAMPLES=20`` ran the tester sequence on the first 20 mismatch samples at tt, with the core extracted and every block sampled, the divider included (commit acc2fb2). Every part passed.
 
 ====== ==== ======== =========== ============== ======
 sample code bits     offset (mV) worst error mV result
 ====== ==== ======== =========== ============== ======
-1      -1   100001   0.0572      0.872          pass
-2      +0   000000   0.2551      0.844          pass
-3      +2   000010   0.199       2.974          pass
-4      +0   000000   -0.0657     1.333          pass
-5      +0   000000   0.1194      1.082          pass
-6      +0   000000   -0.1336     2.447          pass
-7      -0   100000   -0.2187     1.101          pass
-8      +2   000010   0.0848      0.351          pass
-9      +1   000001   0.0609      0.868          pass
-10     +0   000000   -0.3047     1.367          pass
-11     -2   100010   -0.1767     4.177          pass
-12     -2   100010   -0.1532     1.165          pass
-13     +2   000010   -0.1811     1.797          pass
-14     +1   000001   0.1992      1.143          pass
-15     -1   100001   -0.1683     1.651          pass
-16     -3   100011   0.0413      2.095          pass
-17     +1   000001   0.274       0.262          pass
-18     -1   100001   0.2918      2.879          pass
-19     +1   000001   0.2247      0.473          pass
-20     +0   000000   0.1334      0.401          pass
+1      -0   100000   -0.269      1.554          pass
+2      +1   000001   0.1727      0.945          pass
+3      -0   100000   0.1581      1.834          pass
+4      +0   000000   0.1331      1.276          pass
+5      +0   000000   -0.03238    1.276          pass
+6      +1   000001   0.06469     0.368          pass
+7      +0   000000   0.0302      1.503          pass
+8      +0   000000   0.06431     0.639          pass
+9      -0   100000   0.2383      0.572          pass
+10     -0   100000   -0.2398     1.143          pass
+11     -0   100000   -0.05637    1.389          pass
+12     -0   100000   -0.2331     1.342          pass
+13     +1   000001   -0.1262     1.004          pass
+14     -0   100000   -0.1466     0.840          pass
+15     +0   000000   0.1313      0.846          pass
+16     +0   000000   0.03852     1.353          pass
+17     -1   100001   -0.2202     1.935          pass
+18     +1   000001   0.1335      3.176          pass
+19     +1   000001   0.241       1.243          pass
+20     +0   000000   0.05682     0.377          pass
 ====== ==== ======== =========== ============== ======
 
-The largest error, 4.18 mV on sample 11, is within the model's 99th percentile.
+The largest error, 3.18 mV on sample 18, is within the model's 99th percentile at tt.
 
 Offset drift
 ------------
 
-``make trim-drift SAMPLES=10`` trimmed the first ten samples at tt and 27 C and read each fused part at -40, 27 and 85 C (commit 2d07e57).
+``make trim-drift SAMPLES=10`` trimmed the first ten samples at tt and 27 C and read each fused part at -40, 27 and 85 C (commit acc2fb2).
 
 ====== ==== ========== ========== ========== ========== ==============
 sample code -40 C (mV) 27 C (mV)  85 C (mV)  drift (mV) worst error mV
 ====== ==== ========== ========== ========== ========== ==============
-1      -1   0.3838     0.0572     -0.2840    0.341      2.164
-2      +0   0.2628     0.2551     0.1821     0.073      0.844
-3      +2   -0.0395    0.1990     0.3392     0.239      3.647
-4      +0   -0.0545    -0.0657    -0.1423    0.077      1.333
-5      +0   0.1370     0.1194     0.0385     0.081      1.295
-6      +0   -0.0801    -0.1336    -0.2470    0.113      2.790
-7      -0   -0.0671    -0.2187    -0.4079    0.189      2.007
-8      +2   -0.1236    0.0848     0.2017     0.208      1.060
-9      +1   -0.0345    0.0609     0.0758     0.095      1.353
-10     +0   -0.2803    -0.3047    -0.3914    0.087      1.862
+1      -0   -0.1116    -0.2690    -0.4481    0.179      2.384
+2      +1   0.1298     0.1727     0.1594     0.043      0.987
+3      -0   0.3152     0.1581     -0.0235    0.181      2.467
+4      +0   0.2014     0.1331     0.0217     0.111      1.468
+5      +0   0.0031     -0.0324    -0.1145    0.082      1.509
+6      +1   -0.0298    0.0647     0.0956     0.095      0.800
+7      +0   0.0575     0.0302     -0.0442    0.074      1.534
+8      +0   0.0986     0.0643     -0.0159    0.080      0.697
+9      -0   0.3740     0.2383     0.0781     0.160      1.117
+10     -0   -0.0972    -0.2398    -0.4059    0.166      1.919
 ====== ==== ========== ========== ========== ========== ==============
 
-The largest excursion from the 27 C value is 0.34 mV (sample 1, whose offset falls by 0.67 mV from -40 to 85 C, about 5.3 uV/C), and every part stays within 0.41 mV of zero. A part with a larger code drifts more, because the DAC current is fixed while gm1 falls with temperature (design notes, Systematic offset over temperature).
+The largest excursion from the 27 C value is 0.18 mV (sample 3), and every part stays within 0.45 mV of zero. The parts on a zero code fall with temperature by up to 2.7 uV/C, the systematic pull of the folded stage. The two parts on code +1 fall less or rise, because the DAC current is fixed while gm1 falls with temperature (design notes, Systematic offset over temperature).
 
 Curves
 ------
@@ -157,7 +176,7 @@ Curves
 
 .. image:: plots/step.png
 
-The model's step starts about 2 ns early because it leaves out the source resistor, the input's capacitance and the 1 ns edge of the bench.
+The model's settling time is compared with the transistors' in the model table above.
 
 .. image:: plots/noise.png
 
@@ -171,6 +190,7 @@ Pin            Tester action                         Time
 ============== ===================================== =====================================
 vdd            ramp from 0 V to the supply           0 to 5 us
 ibias          10 uA                                 from 0
+pd             held low                              throughout
 rst_n          held low, then released               released at 10.5 us
 clk            50 kHz, 1 ns edges                    first rising edge at 11 us
 start          driven high                           from 10.8 us until code_out is read
@@ -199,4 +219,4 @@ Layout
 
 .. image:: chatrim_core_layout.png
 
-The core is 110.1 um by 92.4 um. The input pair, the bottom mirror pair, the NMOS cascodes and the fold sources are drawn about common centres, and Cc (28.3 um square) sits at the top right.
+The core is 158.5 um by 146.3 um. The input pair, the bottom mirror pair, the NMOS cascodes and the fold sources are drawn about common centres, and Cc (52 um square) sits at the top right above the load.

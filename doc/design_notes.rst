@@ -166,7 +166,7 @@ attempt change                                                                  
 
 A shorter mirror (300 by 1.5 um, same ratio) on attempt 2 raised its noise from 3.98 to 4.12 nV/rtHz a device and cost 0.6 dB of gain, and was dropped. Induced gate noise (the kit's ``igig``) is a fifth to a quarter of the noise power of the pair, the mirror and the fold sources at 1 MHz, because their gates are large. The breakdown of the adopted circuit at tt is pair 4.7, mirror 5.2, fold sources 4.5, divider 5.0, switch 0.9 and bias 0.5 nV/rtHz (schematic), and ss_hot gives 1.16 times the tt figure.
 
-The fold current is now below the tail current, which the plan allows only where the slew recovers cleanly. The step bench at tt slews at about 28 V/us for 8 ns and then decays without ringing with a time constant of 7.5 ns, the same as a 1 mV step (a linear closed-loop pole at the 21 MHz crossover), so the cutoff of the n1-side cascode during the slew leaves no tail. Settling is 55.3 ns at tt and 75.7 ns at ss_hot on the schematic.
+The adopted circuit differs from attempt 3 in its finger widths (next entries), and its fold sources carry 160 uA. The fold current is below the tail current, which the plan allows only where the slew recovers cleanly. The step bench at tt slews at about 28 V/us for 8 ns and then decays without ringing with a time constant of 7.5 ns, the same as a 1 mV step (a linear closed-loop pole at the 21 MHz crossover), so the cutoff of the n1-side cascode during the slew leaves no tail. Settling is 55.3 ns at tt and 75.7 ns at ss_hot on the schematic.
 
 The n1 window and the load current
 ----------------------------------
@@ -176,7 +176,12 @@ With the divider at 8 kOhm the second stage's load loses 100 uA to it at out 0.8
 Cascoded bias reference
 -----------------------
 
-The reference is a low-voltage cascoded mirror. A 40 um rppd (about 20 kOhm) between the shared cascode gate line ncas and the bottom gate line ngate sets the bottom devices near 0.21 to 0.23 V of drain at tt. Every current copy is built of 5 um fingers of the reference with its own 5 um cascode finger, so the tail, load, fold and DAC lines are 10, 30, 10 and 10 uA within 1.4 % at every corner (bias bench). The plain copies of vbpc and vbpfc are 8 % and 19 % off at their worst corners, which only moves their voltage. The fold sources carry 167 uA at tt for their 150 uA design, because the PMOS ratio of the fold reference (19.2 um against 288 um) runs at a different drain voltage. The tail carries 242 uA and the load 308 uA (model bench, tt).
+The reference is a low-voltage cascoded mirror. A 40 um rppd (about 20 kOhm) between the shared cascode gate line ncas and the bottom gate line ngate sets the bottom devices near 0.21 to 0.23 V of drain at tt. Every current copy is built of 5 um fingers of the reference with its own 5 um cascode finger, so the tail, load, fold and DAC lines are 10, 30, 10 and 10 uA within 1.4 % at every corner (bias bench). The plain copies of vbpc and vbpfc are 8 % and 19 % off at their worst corners, which only moves their voltage. On the PMOS side each reference is one or two fingers of the device that it sets (next entry).
+
+Finger widths of the copies
+---------------------------
+
+The extracted core has one device a finger, and with 10 um fingers it simulated twice as slowly as the previous core (58 s against 29 s for the step bench at tt), which put the whole of CI near 30 minutes. The core's fingers were made twice as wide and half as many. The first full run after that read 0.76 mA of supply current instead of 1.0 mA, fold_margin 0.024 V at ff_hot and 97 ns of settling at ss_cold. The tail, fold and load references had kept their old finger widths (7.5, 19.2 and 12 um against 15, 24 and 22.5 um in the core), and the kit's threshold depends on the finger width, so every ratio moved. The references are now one finger of the tail and its cascode (15 um), one finger of a fold source (18 um, fold sources 16 fingers, 160 uA) and of its cascode (15 um), and two fingers of the load (18 um, load 20 fingers, 300 uA). The schematic then gives 242, 161 and 299 uA at tt for 240, 160 and 300 uA, and the headroom knees stay under the bench's constants (largest vdss 0.150, 0.161, 0.361 and 0.187 V).
 
 Trim DAC steering switches
 --------------------------
@@ -196,7 +201,12 @@ Cf      phase margin  ratio, lowest        highest
 1.09 pF 72.6 deg      0.250                0.269 (+7.4 %)
 ======= ============= ==================== ===========
 
-No value keeps the ratio within 2 % of 1/4. The ratio rises by 3 % near 35 MHz and then falls with a lag of 5 deg at 40 MHz, a shape that one capacitor across the top leg cannot follow. Doubling the mission switch (130 instead of 250 Ohm in series with the pair's gate) did not change it. Cf is 1.01 pF (26 um square). Across the corners the ratio spreads further, from -13.6 % at ff_cold to +13 % at ss_hot, because the MIM follows the cap corner while the pair's gate capacitance follows the process corner. Phase margin is 68 deg or more at every corner.
+No value keeps the ratio within 2 % of 1/4 over the band on that core. The ratio rises by 3 % near 35 MHz and then falls with a lag of 5 deg at 40 MHz, a shape that one capacitor across the top leg cannot follow. Doubling the mission switch (130 instead of 250 Ohm in series with the pair's gate) did not change it. Cf is 1.01 pF (26 um square). On the adopted circuit with its core extracted (commit acc2fb2) the ratio lies between 0 and +3.4 % at tt, and it spreads from -13.9 % at ff_cold to +12.3 % at ss_hot, because the MIM follows the cap corner while the pair's gate capacitance follows the process corner. The target stays on the pending list. Phase margin is 67.8 deg or more at every corner.
+
+Open-loop peak above the unity-gain frequency
+---------------------------------------------
+
+The openloop bench's gain from inp rises again above its unity-gain frequency, to 1.5 near 280 MHz at tt and 1.5 near 355 MHz at ff_cold (extracted core), from the lightly damped pair of the current buffer (damping near 0.1 in the model's fit). The UGF row reads the first crossing. The loop gain of the loop bench has no such peak: it falls through -180 deg with 18.0 dB of gain margin at tt (178 MHz) and 16.6 dB at ss_hot on the schematic, against 17.2 dB at tt on the previous circuit with its core extracted, because the feedback factor rolls off there and the loop returns through inm. The peak is therefore in the path from inp alone.
 
 Right-half-plane zero
 ---------------------
@@ -214,7 +224,7 @@ nothing                               203 MHz
 200 fF at n1                          184 MHz
 ===================================== ==================
 
-The zero belongs to n1. It falls as 1/C_n1 (the 200 fF run moves it from 203 to 184 MHz, which puts C_n1 near 1.9 pF), and gm2/(2 pi C_n1) is 213 MHz with the driver's 2.6 mS. Neither the pair's gate-drain capacitance nor the driver's feedforward through its gate-drain capacitance moves it, and Cc did not move it on the previous core either. The wide fold and NMOS cascodes set most of C_n1, so the zero can be raised only by narrowing them, which the n1 window forbids.
+These runs were made on the schematic core of attempt 3 with 10 um fingers, and the fit of the adopted core extracted from its layout gives 197 MHz. The zero belongs to n1. It falls as 1/C_n1 (the 200 fF run moves it from 203 to 184 MHz, which puts C_n1 near 1.9 pF), and gm2/(2 pi C_n1) is 213 MHz with the driver's 2.6 mS. Neither the pair's gate-drain capacitance nor the driver's feedforward through its gate-drain capacitance moves it, and Cc did not move it on the previous core either. The wide fold and NMOS cascodes set most of C_n1, so the zero can be raised only by narrowing them, which the n1 window forbids.
 
 Model of the loop
 -----------------

@@ -173,24 +173,24 @@ Review of the plan beyond the specification
      - Correcting the bias copies lowers n1 under the cascode floor at ff_hot and fs_hot with inp 0.2 V.
      - high
      - The load carries 300 uA from cascoded copies and the driver is 20 um wide, 10 uA/um at out 0.8 V. The bottom mirror is 520 um wide so that cxb sits lower, and the headroom rows subtract the knees measured on the new devices.
-     - openloop at every corner: fold_margin FOLD_MARGIN, fold_top_margin FOLD_TOP, dc_gain DC_GAIN (design notes, The n1 window and the load current).
+     - openloop at every corner: fold_margin 0.074 V at ff_hot, fold_top_margin 0.059 V at ss_cold, dc_gain 63.7 dB at ff_hot (design notes, The n1 window and the load current).
    * - P2
      - Neither a cascode on each copy nor a PMOS diode on each copy's drain fits at 1.08 V.
      - high
      - A low-voltage cascoded reference: a resistor lifts the shared cascode line above the bottom gate line, and every copy is built of 5 um fingers of the reference with a cascode finger each. The vbpc and vbpfc copies stay plain.
-     - bias bench at every corner: bias_lines BIAS_LINES (design notes, Cascoded bias reference).
+     - bias bench at every corner: bias_lines 1.31 % at ff_hot, the worst line (design notes, Cascoded bias reference).
    * - P3
      - Mirror and fold gm/ID held by the headroom leave the noise near 12.2 nV/rtHz at tt.
      - high
      - A 480 um by 1 um pair at a 240 uA tail, fold sources at 150 uA, 1 kOhm divider units, Cc 4.1 pF and Cf 1.0 pF. Three recorded attempts, the third adopted.
-     - noise bench at every corner with its breakdown by device group: NOISE_TT at tt, NOISE_WORST at ss_hot (design notes, Quieter first stage).
+     - noise bench at every corner with its breakdown by device group: 9.83 nV/rtHz at tt, 11.39 nV/rtHz at ss_hot (design notes, Quieter first stage).
    * - P4
      - Full scale at 18 mV x gm1 leaves too little range in the cold.
      - medium
      - The DAC reference is 10 uA into sixteen atoms (0.63 uA an atom, three times the old 0.27 uA at a gm1 three times as large), and the steering switches grow with their weight.
-     - pretrim with 20 samples: trim_range_pos RANGE_POS and trim_range_neg RANGE_NEG at ss_cold (design notes, Trim DAC steering switches).
+     - pretrim with 20 samples: trim_range_pos 14.9 mV and trim_range_neg -14.9 mV at ss_cold (design notes, Trim DAC steering switches).
    * - P5
      - Power-down leaks through the NMOS copies at ff and 85 C.
      - high
      - pd cuts the reference at its pin, pulls ncas, ngate and n1 to vss and every PMOS line to vdd, holds out at vss through a 3 kOhm switch and parks det low. Each copy's cascode is off in power-down.
-     - pd_current at every corner (PD_WORST at ff_hot) and at ff, 85 C and 1.32 V in ``make crossings``; wake at every corner (WAKE_WORST at ss_hot); the mode-change bench at tt; the planted fault ``tests/faults/pd_gate_line_left_out.patch``.
+     - pd_current at every corner (0.37 uA at ff_hot) and at ff, 85 C and 1.32 V in ``make crossings``; wake at every corner (0.64 us at ss_hot); the mode-change bench at tt; the planted fault ``tests/faults/pd_gate_line_left_out.patch``.

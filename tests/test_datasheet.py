@@ -95,3 +95,17 @@ def test_short_code_table_fails():
 def test_model_log_garbled_short_or_missing_fails(corner):
     with pytest.raises(datasheet.measure.MeasureError):
         datasheet.model_figures(os.path.join(CASES, "spec"), corner)
+
+
+@pytest.mark.parametrize("name", ["values.csv", "values_reversed.csv"])
+def test_power_down_table_takes_each_corner(name):
+    rows = table_rows(datasheet.power_down_table(datasheet.read_values(os.path.join(CASES, name))))
+    assert rows["tt"][1:] == ["0.01", "0.4"]
+    assert rows["fs_hot"][1:] == ["0.09", "0.8"]
+
+
+def test_power_down_table_fails_without_wake(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\npd_current,tt,0.01,uA,schematic\n")
+    with pytest.raises(datasheet.PlotError):
+        datasheet.power_down_table(datasheet.read_values(str(path)))

@@ -21,28 +21,32 @@ chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG1
 
 ## Results
 
-Every figure below comes from `signoff run signoff/chatrim.toml` on the tree of commit 2d07e57, where the core (both stages and Cc) is extracted from its layout with its wiring capacitance and the other blocks are schematics with estimated wire loads. signoff labels such rows "on the schematic" because the benches also hold the schematic blocks. The configuration runs the four corners of the specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 C), a fast and hot corner at 1.08 V (ff_hot, kept from the crossings), and four skewed corners (sf and fs at 1.08 V, -40 and 85 C). The model's figures are marked as such. The datasheet, doc/datasheet.rst, gives every row's minimum, typical and maximum and the curves.
+Every figure below comes from `signoff run signoff/chatrim.toml` on the tree of commit acc2fb2, where the core (both stages and Cc) is extracted from its layout with its wiring capacitance and the other blocks are schematics with estimated wire loads. signoff labels such rows "on the schematic" because the benches also hold the schematic blocks. The configuration runs the four corners of the specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 C), a fast and hot corner at 1.08 V (ff_hot, kept from the crossings), and four skewed corners (sf and fs at 1.08 V, -40 and 85 C). The model's figures are marked as such. The datasheet, doc/datasheet.rst, gives every row's minimum, typical and maximum and the curves.
 
 | Row | Limit | Worst | Where | Design goal | Status |
 |---|---|---|---|---|---|
-| open-loop DC gain (worst of out 0.2, 0.5, 0.8 V) | at least 60 dB | 62.4 dB (65.4 dB at tt) | ff_hot, out 0.2 V | 66 dB, missed at tt and at every hot corner | met |
-| open-loop unity-gain frequency | at least 50 MHz | 66.4 MHz (84.3 MHz at tt) | ss_hot | 55 MHz | met |
-| loop phase margin, divider closed | at least 60 deg | 72.0 deg (76.9 deg at tt) | ff_cold | 65 deg | met |
-| 0.3 to 0.7 V step settled to 0.1 % | at most 150 ns | 57.9 ns (42.1 ns at tt) | ss_hot | 110 ns | met |
-| function, error against 4 x input after trim | at most 6 mV | 1.58 mV at tt, 1.98 mV worst | ss_hot | | met |
-| offset after trim, 20 samples | within 0.6 mV | -0.30 to 0.29 mV | tt | 0.45 mV | met |
-| pre-trim offset sigma, 20 samples (reported) | none | 1.13 mV at tt, 1.21 mV worst | ff_cold | | reported |
-| trim range, full positive code | at least 12 mV | 13.6 mV | ss_cold | 13 mV | met |
-| trim range, full negative code | at most -12 mV | -13.5 mV | ss_cold | 13 mV | met |
-| pre-trim sigma over the smaller range | at most 0.25 | 0.082 | ss_cold | | met |
-| supply current, mission mode | at most 1.5 mA | 0.778 mA | tt | about 0.7 mA | met |
-| input pair headroom at inp 0.05 V (own row) | at least 0.05 V | 0.089 V | sf_cold | | met |
-| n1-side cascode headroom (own row) | at least 0.05 V | 0.057 V | ff_hot, inp 0.2 V | | met |
-| fold source and cascode headroom (own row) | at least 0.05 V | 0.079 V | ss_cold, inp 0.05 V | | met |
-| second-stage load headroom at out 0.8 V (own row) | at least 0.05 V | 0.071 V | ff_hot | | met |
-| input noise at 1 MHz (stretch, .noise estimate) | at most 12 nV/rtHz | 17.5 at tt, 20.4 worst | ss_hot | | missed, printed only |
-| supply rejection at 1 MHz (stretch) | at least 40 dB | 47.8 dB at tt, 46.0 dB worst | ss_hot | | met, printed only |
-| model 0.1 % settling against the transistor step | within 15 % | 1.78 % at tt (0.63 to 5.25 % over the corners, printed only) | tt | | met |
+| open-loop DC gain (worst of out 0.2, 0.5, 0.8 V) | at least 60 dB | 63.7 dB (67.8 dB at tt) | ff_hot, out 0.2 V | 62 dB at every corner, 66 dB missed at the hot corners | met |
+| open-loop unity-gain frequency | at least 50 MHz | 62.2 MHz (78.2 MHz at tt) | fs_hot | 55 MHz | met |
+| loop phase margin, divider closed | at least 60 deg | 67.8 deg (74.0 deg at tt) | ff_cold | 65 deg | met |
+| 0.3 to 0.7 V step settled to 0.1 % | at most 150 ns | 75.5 ns (55.3 ns at tt) | ss_hot | 110 ns | met |
+| function, error against 4 x input after trim | at most 6 mV | 1.20 mV at tt, 1.20 mV worst | ss_hot | | met |
+| offset after trim, 20 samples | within 0.6 mV | -0.27 to 0.24 mV | tt | 0.45 mV | met |
+| pre-trim offset sigma, 20 samples (reported) | none | 0.45 mV at tt, 0.48 mV worst | | | reported |
+| trim range, full positive code | at least 12 mV | 14.9 mV | ss_cold | 13 mV | met |
+| trim range, full negative code | at most -12 mV | -14.9 mV | ss_cold | 13 mV | met |
+| pre-trim sigma over the smaller range | at most 0.25 | 0.031 | ff_cold | | met |
+| supply current, mission mode | at most 1.5 mA | 0.998 mA | tt | at most 1.2 mA | met |
+| input pair headroom at inp 0.05 V (own row) | at least 0.05 V | 0.126 V | sf_cold | | met |
+| n1-side cascode headroom (own row) | at least 0.05 V | 0.074 V | ff_hot, inp 0.2 V | | met |
+| fold source and cascode headroom (own row) | at least 0.05 V | 0.059 V | ss_cold, inp 0.05 V | | met |
+| second-stage load headroom at out 0.8 V (own row) | at least 0.05 V | 0.091 V | ff_hot | | met |
+| bias lines against their design (own row) | within 5 % | 1.31 % | ff_hot | | met |
+| power-down current, reference included (own row) | at most 1 uA | 0.37 uA (0.015 uA at tt) | ff_hot | | met |
+| wake-up from power-down to 0.1 % (own row) | at most 5 us | 0.64 us (0.58 us at tt) | ss_hot | 2 us at tt | met |
+| mode changes with the trim logic (own rows, tt) | recovery 6 mV, same code, no extra current | 0.85 mV, same code, -0.002 uA | tt | | met |
+| input noise at 1 MHz (stretch, .noise estimate) | at most 12 nV/rtHz | 9.83 at tt, 11.39 worst | ss_hot | | met, printed only |
+| supply rejection at 1 MHz (stretch) | at least 40 dB | 48.9 dB at tt, 46.3 dB worst | sf_hot | | met, printed only |
+| model 0.1 % settling against the transistor step | within 15 % | 2.13 % at tt (0.25 to 8.9 % over the corners, printed only) | tt | | met |
 | model, parts within 0.6 mV after trim, 200,000 drawn (own row) | at least 99.9 % | 100 % | every corner | | met |
 | trim logic bench, failed checks | 0 | 0 of 58,402 | Icarus | | met |
 | reset test, unknown outputs | 0 | 0 | Icarus | | met |
@@ -50,9 +54,17 @@ Every figure below comes from `signoff run signoff/chatrim.toml` on the tree of 
 | flow, setup slack with 5 % derate | at least 0 | 9.57 ns slow, 9.82 ns fast | slow library | | met |
 | flow, hold slack with 5 % derate | at least 0 | 0.36 ns slow, 0.15 ns fast | fast library | | met |
 
-The 20-sample sigma of the pre-trim offset scatters by about 16 %: 80 samples at tt gave 0.99 mV on the schematic and 1.02 mV with the core extracted. The gain goal is missed at out 0.2 V, where the second-stage device sits at its knee (doc/design_notes.rst, Folded first stage).
+The input noise by device group, from the same run (nV/rtHz at the input, 1 MHz):
 
-The core configuration, `signoff run signoff/chatrim_core.toml`, draws the core, checks it with the kit's DRC deck (no errors) and LVS (match), and runs the locked core_ugf row on the extracted core with the other blocks loaded as schematics: 84.3 MHz at tt and 66.4 MHz at ss_hot, against 50 MHz. `signoff/pending` lists every row and part that is not met or not built, with its reason, and CI prints it.
+| Corner | Total | Pair | Bottom mirror | Fold sources | Divider | Switch | Bias |
+|---|---|---|---|---|---|---|---|
+| tt | 9.83 | 4.72 | 5.26 | 4.55 | 4.99 | 0.85 | 0.53 |
+| ss_hot | 11.39 | 5.50 | 6.00 | 5.35 | 5.74 | 1.16 | 0.70 |
+| ff_hot | 11.05 | 5.40 | 5.91 | 5.40 | 5.21 | 1.05 | 0.69 |
+
+The mode-change rows run on the part without mismatch, whose search ends on code -0 both times, so the comparison of codes does not exercise a kept magnitude bit. The gain goal of 66 dB is missed at out 0.2 V at the hot corners, where the second-stage device sits at its knee (doc/design_notes.rst, Folded first stage).
+
+The core configuration, `signoff run signoff/chatrim_core.toml`, draws the core, checks it with the kit's DRC deck (no errors) and LVS (match), and runs the locked core_ugf row on the extracted core with the other blocks loaded as schematics: 78.2 MHz at tt and 62.6 MHz at ss_hot, against 50 MHz. `signoff/pending` lists every row and part that is not met or not built, with its reason, and CI prints it.
 
 ## Set-up
 
@@ -95,11 +107,11 @@ make test    # the core's layout, pytest, the own rule check, then signoff run o
 
 ## Layout
 
-The core is drawn by `layout/chatrim_core.py`, which reads every width, length and finger count and the size of Cc from the three core netlists, draws the transistors and wiring with gdstk, and takes the MIM from the kit's PCell through KLayout's Python. It writes build/gds/chatrim_core.gds, 110.1 um by 92.4 um (10,167 um2). The input pair is an ABAB/BABA array over two rows, and the bottom mirror pair, the NMOS cascodes and the fold sources are ABBA/BAAB arrays about a common centre. Every row ends in dummies tied to its rail, p+ tie strips run between the NMOS rows, and a tie ring surrounds each n-well. Cc sits at the top right with its bottom plate on cxb. Every port is labelled on Metal3 at the cell's edge, and n1, a and tail carry labels for the benches' probes.
+The core is drawn by `layout/chatrim_core.py`, which reads every width, length and finger count and the size of Cc from the three core netlists, draws the transistors and wiring with gdstk, and takes the MIM from the kit's PCell through KLayout's Python. It writes build/gds/chatrim_core.gds, 158.5 um by 146.3 um (23,182 um2). The input pair is an ABAB/BABA array over two rows beside the tail, and the bottom mirror pair is an ABBA/BAAB array over two rows centred under the pair, so that cxa and cxb run down its middle. The NMOS cascodes, the fold cascodes and the fold sources are ABBA rows, and the load sits above the fold sources in their well. Every row ends in dummies tied to its rail, p+ tie strips run between the NMOS rows and split each two-row array, and a tie ring surrounds each n-well. Cc sits at the top right above the load, with its bottom plate on cxb. The power-down switch of n1 sits above the driver, with its drain on the driver's gate line. Trunks are sized for their branch currents at 0.5 mA/um. Every port is labelled on Metal3 at the cell's edge, and n1, a and tail carry labels for the benches' probes. `make layout-png` renders the picture below.
 
 ![layout of chatrim_core](doc/chatrim_core_layout.png)
 
-`layout/kit_rules.py` measures two of the kit's rules on the GDS: LU.b (every point of N+ active outside an n-well within 20 um of a substrate tie) and the wide-metal spacing rules of Metal1 to Metal5 and TopMetal2. The core's worst LU.b distance is 13.8 um, and no spacing rule is violated. It is stricter than the kit's deck on both rules, which is why the planted layout fault (a tie strip left out, 28.1 um) is caught by it and not by the kit's DRC.
+`layout/kit_rules.py` measures two of the kit's rules on the GDS: LU.b (every point of N+ active outside an n-well within 20 um of a substrate tie) and the wide-metal spacing rules of Metal1 to Metal5 and TopMetal2. The core's worst LU.b distance is 14.8 um, and no spacing rule is violated. It is stricter than the kit's deck on both rules, which is why the planted layout fault (the tie strip between the NMOS cascodes and the mirror left out, 27.8 um) is caught by it and not by the kit's DRC.
 
 ## Ports
 
@@ -164,9 +176,9 @@ Design failures met on the way, with their causes and fixes, are in doc/design_n
 
 ## Model
 
-`model/chatrim_model.py` holds the model's equations: the open loop with its dominant pole, the non-dominant complex pair of the current buffer, the mirror side's doublet and a right-half-plane zero near 280 MHz, the divider's feedback factor with its doublet, the closed-loop step and its 0.1 % settling time, slew from the tail, fold and load currents, gain error from the loop gain and from the divider's ratio and its mismatch, noise as a white level and a 1/f corner, and the offset from the devices' areas and the kit's mismatch coefficients through the gm ratios of the folded stage. The trim part of the model runs the search on 200,000 drawn parts with the DAC's own atom mismatch and adds the half LSB of mission mode.
+`model/chatrim_model.py` holds the model's equations: the open loop with its dominant pole, the non-dominant complex pair of the current buffer, the mirror side's doublet, a second doublet above it and a right-half-plane zero near 200 MHz, the loop gain in the same form, the closed-loop step T/(1 + T) and its 0.1 % settling time, slew from the tail, fold and load currents, gain error from the loop gain and from the divider's ratio and its mismatch, noise as a white level and a 1/f corner, and the offset from the devices' areas and the kit's mismatch coefficients through the gm ratios of the folded stage. The trim part of the model runs the search on 200,000 drawn parts with the DAC's own atom mismatch and adds the half LSB of mission mode.
 
-The command bench `model` (model/model_bench.py) takes the model's parameters at each corner from its own block runs on the netlist that signoff hands it, with the core extracted: device operating points read through the flattened core netlist, the open loop at three inputs, the loop gain, .noise, and the offset at the four end codes. It fits the open loop and the feedback factor, runs its own transistor step, and prints the model's figures beside the transistors' settle time. At tt the model settles in 42.9 ns against the transistors' 42.1 ns. The design notes (Open loop of the model, Feedback factor of the loop) report where the runs refuted the plan's form of the model: the open loop has a right-half-plane zero, and Cf lifts the feedback factor above the crossover.
+The command bench `model` (model/model_bench.py) takes the model's parameters at each corner from its own block runs on the netlist that signoff hands it, with the core extracted: device operating points read through the flattened core netlist, the open loop at three inputs, the loop gain, .noise, and the offset at the four end codes. It fits the open loop and the loop gain, each in the open loop's form, closes the fitted loop gain, runs its own transistor step, and prints the model's figures beside the transistors' settle time. The feedback factor beta0 is the ratio of the two runs at DC. The design notes (Right-half-plane zero, Model of the loop) give the cause of the right-half-plane zero and why the loop gain is fitted directly rather than as the product of the open loop and a fitted feedback factor.
 
 ## Trim logic verification
 
@@ -182,6 +194,7 @@ The tester first trims the part. The search takes one decision a clock, as rtl/R
 |---|---|---|
 | vdd | ramp from 0 V to the corner's supply | 0 to 5 us |
 | ibias | 10 uA into the IP | from 0 |
+| pd | held low | throughout |
 | rst_n | held low, then released | released at 10.5 us |
 | clk | 50 kHz, 1 ns edges | first rising edge at 11 us |
 | start | driven high | from 10.8 us until code_out is read |
@@ -195,7 +208,7 @@ Then the part is checked in mission mode with the blown code on fuse_code and st
 
 | Pin | Tester action | Time |
 |---|---|---|
-| vdd, ibias, rst_n, clk | as in the trim | as in the trim |
+| vdd, ibias, pd, rst_n, clk | as in the trim | as in the trim |
 | start | held low | throughout |
 | fuse_code[5:0] | the blown code | from 0 |
 | inp | 0.125 V, then 0.05 V, then 0.2 V, through 1 kOhm | steps at 40 and 55 us |
