@@ -166,7 +166,7 @@ attempt change                                                                  
 
 A shorter mirror (300 by 1.5 um, same ratio) on attempt 2 raised its noise from 3.98 to 4.12 nV/rtHz a device and cost 0.6 dB of gain, and was dropped. Induced gate noise (the kit's ``igig``) is a fifth to a quarter of the noise power of the pair, the mirror and the fold sources at 1 MHz, because their gates are large. The breakdown of the adopted circuit at tt is pair 4.7, mirror 5.2, fold sources 4.5, divider 5.0, switch 0.9 and bias 0.5 nV/rtHz (schematic), and ss_hot gives 1.16 times the tt figure.
 
-The adopted circuit differs from attempt 3 in its finger widths (next entries), and its fold sources carry 160 uA. The fold current is below the tail current, which the plan allows only where the slew recovers cleanly. The step bench at tt slews at about 28 V/us for 8 ns and then decays without ringing with a time constant of 7.5 ns, the same as a 1 mV step (a linear closed-loop pole at the 21 MHz crossover), so the cutoff of the n1-side cascode during the slew leaves no tail. Settling is 55.3 ns at tt and 75.7 ns at ss_hot on the schematic.
+The adopted circuit differs from attempt 3 in its finger widths (next entries), and its fold sources carry 160 uA. The fold current is below the tail current, which the plan allows only where the slew recovers cleanly. The step bench at tt slews at about 28 V/us for 8 ns and then decays without ringing with a time constant of 7.5 ns, the same as a 1 mV step (a linear closed-loop pole at the 21 MHz crossover), so the cutoff of the n1-side cascode during the slew leaves no tail. A full-scale step (inp 0.05 to 0.2 V and back, out 0.2 to 0.8 V) on a copy of the step bench, run on the schematic of the adopted circuit, slews for about 20 ns and settles to 0.4 mV in 57.7 ns at tt and 79.9 ns at ss_hot, with under 0.02 mV of overshoot either way. Settling is 55.3 ns at tt and 75.7 ns at ss_hot on the schematic.
 
 The n1 window and the load current
 ----------------------------------
