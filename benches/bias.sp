@@ -9,8 +9,9 @@ rsrc src inp 1k
 xload out 0 cap_cmim w=36.5u l=36.5u
 xdut vdd 0 ibias 0 inp out 0 0 0 0 0 0 0 det chatrim
 
-* the bias block stays a schematic cell, so its bottom devices are probed by name.
-* no core device is probed, because extraction renames them.
+* the bias block is simulated from its schematic, so its bottom devices are probed by name.
+* extraction renames devices, so no core device is probed, and a drawn bias block will need
+* its copies found by their nets.
 .control
 option numdgt=7
 op

@@ -69,33 +69,6 @@ class OpenLoop:
         return self.a0 * self.p1
 
 
-@dataclass
-class Divider:
-    """Feedback factor beta0 (1 + s/zb) / (1 + 2 zetab s/wb + s^2/wb^2): the rppd divider
-    with Cf across its upper leg, and the input's capacitance behind the mission switch at
-    the tap. The two poles are real where zetab >= 1 and a damped pair below it."""
-
-    beta0: float
-    zb: float
-    wb: float
-    zetab: float
-
-    def check(self):
-        for name in ("beta0", "zb", "wb", "zetab"):
-            value = getattr(self, name)
-            if not math.isfinite(value) or value <= 0:
-                raise ModelError(f"divider: {name} = {value} is not a positive number")
-        return self
-
-    def polynomials(self):
-        return (self.beta0 * np.array([1 / self.zb, 1.0]),
-                np.array([1 / self.wb**2, 2 * self.zetab / self.wb, 1.0]))
-
-    def __call__(self, s):
-        numerator, denominator = self.polynomials()
-        return np.polyval(numerator, s) / np.polyval(denominator, s)
-
-
 def unity_crossing(function, low, high):
     """Frequency in rad/s where |function(j w)| falls through 1, by bisection in log w."""
     if abs(function(1j * low)) <= 1 or abs(function(1j * high)) >= 1:
@@ -112,30 +85,6 @@ def unity_crossing(function, low, high):
 
 def unity_gain_hz(loop):
     return unity_crossing(loop, loop.p1 * 1e-3, loop.wn * 1e3) / (2 * math.pi)
-
-
-@dataclass
-class LoopGain:
-    """The loop gain T = beta H of an open loop and a feedback factor."""
-
-    loop: OpenLoop
-    divider: "Divider"
-
-    def polynomials(self):
-        loop_num, loop_den = self.loop.polynomials()
-        beta_num, beta_den = self.divider.polynomials()
-        return np.polymul(loop_num, beta_num), np.polymul(loop_den, beta_den)
-
-    def __call__(self, s):
-        return self.loop(s) * self.divider(s)
-
-    @property
-    def p1(self):
-        return self.loop.p1
-
-    @property
-    def wn(self):
-        return self.loop.wn
 
 
 def phase_margin_deg(gain):

@@ -296,6 +296,22 @@ def run(folder, header, netlist, vdd):
                       found["carea"], atom_sigma, transistor_settle)
 
 
+def fit_figures(fit, prefix, dc_name):
+    """Printed parameters of an open loop or a loop gain fitted in the open loop's form."""
+    mhz = lambda value: value / 2 / math.pi / 1e6
+    return [
+        (dc_name, 20 * math.log10(fit.a0), 4),
+        (prefix + "p1_khz", fit.p1 / 2 / math.pi / 1e3, 4),
+        (prefix + "mirror_pole_mhz", mhz(fit.pm), 4),
+        (prefix + "mirror_zero_mhz", mhz(fit.zm), 4),
+        (prefix + "far_pole_mhz", mhz(fit.pf), 4),
+        (prefix + "far_zero_mhz", mhz(fit.zf), 4),
+        (prefix + "pair_mhz", mhz(fit.wn), 4),
+        (prefix + "pair_zeta", fit.zeta, 3),
+        (prefix + "rhp_zero_mhz", mhz(fit.zr), 4),
+    ]
+
+
 def figures_of(groups, other, values, responses, loop_gain, noise, codes, circuits, carea, atom_sigma,
                transistor_settle):
     middle = responses["125mv"]
@@ -343,25 +359,7 @@ def figures_of(groups, other, values, responses, loop_gain, noise, codes, circui
 
     return [
         ("dc_gain_db", 20 * math.log10(min(gains.values())), 4),
-        ("a0_db", 20 * math.log10(loop.a0), 4),
-        ("p1_khz", loop.p1 / 2 / math.pi / 1e3, 4),
-        ("mirror_pole_mhz", loop.pm / 2 / math.pi / 1e6, 4),
-        ("mirror_zero_mhz", loop.zm / 2 / math.pi / 1e6, 4),
-        ("far_pole_mhz", loop.pf / 2 / math.pi / 1e6, 4),
-        ("far_zero_mhz", loop.zf / 2 / math.pi / 1e6, 4),
-        ("pair_mhz", loop.wn / 2 / math.pi / 1e6, 4),
-        ("pair_zeta", loop.zeta, 3),
-        ("rhp_zero_mhz", loop.zr / 2 / math.pi / 1e6, 4),
-        ("beta0", beta, 4),
-        ("loop_t0_db", 20 * math.log10(loop_gain_fit.a0), 4),
-        ("loop_p1_khz", loop_gain_fit.p1 / 2 / math.pi / 1e3, 4),
-        ("loop_mirror_pole_mhz", loop_gain_fit.pm / 2 / math.pi / 1e6, 4),
-        ("loop_mirror_zero_mhz", loop_gain_fit.zm / 2 / math.pi / 1e6, 4),
-        ("loop_far_pole_mhz", loop_gain_fit.pf / 2 / math.pi / 1e6, 4),
-        ("loop_far_zero_mhz", loop_gain_fit.zf / 2 / math.pi / 1e6, 4),
-        ("loop_pair_mhz", loop_gain_fit.wn / 2 / math.pi / 1e6, 4),
-        ("loop_pair_zeta", loop_gain_fit.zeta, 3),
-        ("loop_rhp_zero_mhz", loop_gain_fit.zr / 2 / math.pi / 1e6, 4),
+    ] + fit_figures(loop, "", "a0_db") + [("beta0", beta, 4)] + fit_figures(loop_gain_fit, "loop_", "loop_t0_db") + [
         ("ugf_mhz", model.unity_gain_hz(loop) / 1e6, 4),
         ("gbw_gm_cc_mhz", gm_input / cc / 2 / math.pi / 1e6, 4),
         ("phase_margin_deg", pm, 4),

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import sys
@@ -16,8 +17,9 @@ FAR = 1e15
 TWO_PI = 2 * math.pi
 
 
-def flat_divider(beta=0.25):
-    return model.Divider(beta0=beta, zb=1e9, wb=math.sqrt(1e9 * 1e15), zetab=(1e9 + 1e15) / (2 * math.sqrt(1e9 * 1e15)))
+def loop_gain(loop, beta=0.25):
+    # a flat feedback factor only scales the open loop
+    return dataclasses.replace(loop, a0=loop.a0 * beta)
 
 
 def single_pole_loop(a0=1e4, p1=TWO_PI * 1e4):
@@ -31,14 +33,14 @@ def test_single_pole_settles_in_ln1000_time_constants():
     loop = single_pole_loop()
     beta = 0.25
     tau = 1 / (loop.p1 * (1 + beta * loop.a0))
-    settle = model.model_settle_ns(model.LoopGain(loop, flat_divider(beta)), 0.4, slew=1e15, stop=20 * tau)
+    settle = model.model_settle_ns(loop_gain(loop, beta), 0.4, slew=1e15, stop=20 * tau)
     assert settle == pytest.approx(math.log(1000) * tau * 1e9, rel=0.01)
 
 
 def test_single_pole_settling_scales_with_bandwidth():
     beta = 0.25
-    slow = model.model_settle_ns(model.LoopGain(single_pole_loop(p1=TWO_PI * 1e4), flat_divider(beta)), 0.4, 1e15, stop=2e-6)
-    fast = model.model_settle_ns(model.LoopGain(single_pole_loop(p1=TWO_PI * 2e4), flat_divider(beta)), 0.4, 1e15, stop=2e-6)
+    slow = model.model_settle_ns(loop_gain(single_pole_loop(p1=TWO_PI * 1e4), beta), 0.4, 1e15, stop=2e-6)
+    fast = model.model_settle_ns(loop_gain(single_pole_loop(p1=TWO_PI * 2e4), beta), 0.4, 1e15, stop=2e-6)
     assert slow / fast == pytest.approx(2.0, rel=0.02)
 
 
@@ -52,7 +54,7 @@ def test_two_pole_loop_overshoot(zeta):
     loop = model.OpenLoop(a0=a0, p1=p1, pm=p2, zm=FAR, wn=FAR, zeta=1.0, zr=FAR)
     natural = math.sqrt(p1 * p2 * (1 + beta * a0))
     times = np.linspace(0, 40 / natural, 400001)
-    response, final = model.step_response(model.LoopGain(loop, flat_divider(beta)), times)
+    response, final = model.step_response(loop_gain(loop, beta), times)
     overshoot = response.max() / final - 1
     assert overshoot == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2)), rel=0.03)
 
@@ -60,14 +62,14 @@ def test_two_pole_loop_overshoot(zeta):
 def test_step_final_value_is_one_less_the_loop_error():
     loop = single_pole_loop(a0=1000)
     times = np.linspace(0, 1e-5, 1001)
-    _, final = model.step_response(model.LoopGain(loop, flat_divider(0.25)), times)
+    _, final = model.step_response(loop_gain(loop, 0.25), times)
     assert final / 0.25 == pytest.approx(4 / (1 + 4 / 1000), rel=1e-6)
 
 
 def test_slew_limited_step_is_slower_than_the_linear_one():
     loop = single_pole_loop(p1=TWO_PI * 1e4)
-    linear = model.model_settle_ns(model.LoopGain(loop, flat_divider()), 0.4, slew=1e15, stop=2e-6)
-    slewed = model.model_settle_ns(model.LoopGain(loop, flat_divider()), 0.4, slew=10e6, stop=2e-6)
+    linear = model.model_settle_ns(loop_gain(loop), 0.4, slew=1e15, stop=2e-6)
+    slewed = model.model_settle_ns(loop_gain(loop), 0.4, slew=10e6, stop=2e-6)
     tau = 1 / (loop.p1 * (1 + 0.25 * loop.a0))
     # 0.4 V at 10 V/us less one time constant of slewing, then the linear tail
     expected = (0.4 - 10e6 * tau) / 10e6 + tau * math.log(10e6 * tau / 0.4e-3)
@@ -135,21 +137,9 @@ def test_open_loop_fit_rejects_nan():
 def test_unity_gain_and_phase_margin_of_a_single_pole():
     loop = single_pole_loop(a0=1e4, p1=TWO_PI * 1e4)
     assert model.unity_gain_hz(loop) == pytest.approx(1e8, rel=1e-3)
-    margin, crossover = model.phase_margin_deg(model.LoopGain(loop, flat_divider(0.25)))
+    margin, crossover = model.phase_margin_deg(loop_gain(loop, 0.25))
     assert crossover == pytest.approx(2.5e7, rel=1e-3)
     assert margin == pytest.approx(90.0, abs=0.1)
-
-
-def real_pole_divider(beta0, zero_hz, low_hz, high_hz):
-    wb = TWO_PI * math.sqrt(low_hz * high_hz)
-    return model.Divider(beta0=beta0, zb=TWO_PI * zero_hz, wb=wb, zetab=(low_hz + high_hz) / (2 * math.sqrt(low_hz * high_hz)))
-
-
-def test_divider_with_real_poles_keeps_both_corners():
-    divider = real_pole_divider(0.25, 34e6, 43e6, 600e6)
-    poles = sorted(-np.roots(divider.polynomials()[1]).real / TWO_PI)
-    assert poles[0] == pytest.approx(43e6, rel=1e-6)
-    assert poles[1] == pytest.approx(600e6, rel=1e-6)
 
 
 # gain error

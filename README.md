@@ -170,7 +170,7 @@ The noise bench runs .noise twice. The sweep from 10 kHz to 10 MHz gives input_n
 
 Each group is printed as noise_GROUP_nv, and their sum in power as noise_groups_nv. The post fails when the sum differs from input_noise_nv by more than 1 %, when a noise vector belongs to no device of the netlist, or when a MOS device or an rppd unit has no noise in the run.
 
-The bias bench takes the operating point in mission mode and probes the bottom device of each NMOS copy in the bias block by name. The post finds each copy's line through its cascode on ncas and sets its design to the reference current times the copy's width over the reference's width at the same length (10 uA on vbp, vbpf and vbpd, 30 uA on vbpl, 5 uA on vbpc and 10 uA on vbpfc). The row bias_lines takes the worst deviation of the cascoded lines. The plain copies on vbpc and vbpfc are printed only, since only their voltage matters.
+The bias bench takes the operating point in mission mode and probes the bottom device of each NMOS copy in the bias block by name. That holds only while the bias block is simulated from its schematic: an extracted block renames its devices, so the bench must find them by their nets, as the noise post does, once the block is drawn. The post finds each copy's line through its cascode on ncas and sets its design to the reference current times the copy's width over the reference's width at the same length (10 uA on vbp, vbpf and vbpd, 30 uA on vbpl, 5 uA on vbpc and 10 uA on vbpfc). The row bias_lines takes the worst deviation of the cascoded lines. The plain copies on vbpc and vbpfc are printed only, since only their voltage matters.
 
 Design failures met on the way, with their causes and fixes, are in doc/design_notes.rst, the review findings with the run that covers each are in doc/design_review.rst, and the figures at the crossings of the ranges are in doc/crossings.rst.
 
