@@ -3,13 +3,19 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORE_GDS := build/gds/chatrim_core.gds
+BLOCKS := chatrim_core chatrim_bias chatrim_trimdac chatrim_switch chatrim_divider
+CELLS := $(BLOCKS) chatrim_amp
+MACRO_LEF := build/lef/chatrim_amp.lef
+# cells of resistors, capacitors and ties only, where LU.b has nothing to judge
+PASSIVE := chatrim_divider
+KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
 .DEFAULT_GOAL := all
 
 include rtl/build.mk
 include production/production.mk
 
-.PHONY: all main test pytest signoff sizing crossings layout layout-png kit-rules flow tools clean trim trim-verify trim-lot trim-drift trim-codes
+.PHONY: all main test pytest signoff sizing crossings layout layout-png kit-rules antenna wire-loads wire-loads-check flow tools clean trim trim-verify trim-lot trim-drift trim-codes
 
 all: rtl layout
 
@@ -17,7 +23,7 @@ all: rtl layout
 main: tools rtl layout
 	$(SIGNOFF) sim signoff/chatrim.toml function --corner tt
 
-test: tools rtl layout pytest kit-rules signoff
+test: tools rtl layout pytest kit-rules antenna wire-loads-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -28,17 +34,46 @@ signoff: tools rtl layout
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# the drawn core, from the netlist's sizes
+# every block from its netlist's sizes, then the macro and its LEF
 layout:
-	$(PYTHON_EXE) layout/chatrim_core.py
+	@for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
+	$(PYTHON_EXE) layout/chatrim_amp.py
+	$(PYTHON) layout/lef.py build/gds/chatrim_amp.gds $(MACRO_LEF)
 
-# the layout picture of the README and the datasheet, outside CI
+# the layout pictures of the README and the datasheet, outside CI
 layout-png: layout
 	$(PYTHON_EXE) layout/layout_png.py $(CORE_GDS) doc/chatrim_core_layout.png
+	$(PYTHON_EXE) layout/layout_png.py build/gds/chatrim_amp.gds doc/chatrim_amp_layout.png
 
 # the project's own measure of LU.b and the wide-metal spacing rules
 kit-rules: layout
-	$(PYTHON) layout/kit_rules.py $(CORE_GDS) --cell chatrim_core 2>&1
+	@for cell in $(CELLS); do \
+	  flag=; case " $(PASSIVE) " in *" $$cell "*) flag=--passive;; esac; \
+	  echo "== $$cell"; \
+	  $(PYTHON) layout/kit_rules.py build/gds/$$cell.gds --cell $$cell $$flag 2>&1 || exit 1; \
+	done
+
+# the kit's antenna deck, which signoff does not run
+antenna: layout
+	@test -f $(KIT_DRC) || { echo "error: the kit's DRC runner $(KIT_DRC) is missing" >&2; exit 1; }
+	@mkdir -p build/antenna
+	@for cell in $(CELLS); do \
+	  $(PYTHON_EXE) $(KIT_DRC) --path build/gds/$$cell.gds --topcell $$cell --run_dir build/antenna/$$cell \
+	    --antenna_only --mp 1 > build/antenna/$$cell.log 2>&1 \
+	    && echo "antenna: $$cell clean" \
+	    || { grep -E "Violated|ERROR" build/antenna/$$cell.log; echo "antenna: $$cell fails, build/antenna/$$cell.log" >&2; exit 1; }; \
+	done
+
+# wire loads between the blocks, from the macro's extraction, into spice/chatrim_amp.spice
+wire-loads: layout
+	$(SIGNOFF) extract signoff/chatrim_amp.toml chatrim_amp
+	$(SIGNOFF) extract signoff/chatrim.toml $(BLOCKS)
+	$(PYTHON) layout/wire_loads.py
+
+wire-loads-check: layout
+	$(SIGNOFF) extract signoff/chatrim_amp.toml chatrim_amp
+	$(SIGNOFF) extract signoff/chatrim.toml $(BLOCKS)
+	$(PYTHON) layout/wire_loads.py --check
 
 sizing:
 	$(PYTHON) sizing/sweep.py
@@ -52,7 +87,7 @@ flow:
 	$(PYTHON) flow/trim_flow.py
 
 tools:
-	@for tool in ngspice iverilog $(SIGNOFF) $(PYTHON_EXE); do \
+	@for tool in ngspice iverilog klayout $(SIGNOFF) $(PYTHON_EXE); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || \

@@ -9,27 +9,20 @@ rsrc src inp 1k
 xload out 0 cap_cmim w=36.5u l=36.5u
 xdut vdd 0 ibias 0 inp out 0 0 0 0 0 0 0 det chatrim
 
-* the bias block is simulated from its schematic, so its bottom devices are probed by name.
-* extraction renames devices, so no core device is probed, and a drawn bias block will need
-* its copies found by their nets.
+* every nmos of the bias block is probed under the name that this run's netlist gives it,
+* so the schematic and the extracted block both work; the measurement sums them by line.
+* psp reports ids from whichever end it takes as drain, and sdint is -1 where that is the
+* netlist's source, as extraction often has it.
 .control
 option numdgt=7
 op
 let ibias = @iref[dc]
 echo "ibias = $&ibias"
-let ids_xnref = @n.xdut.xamp.xbias.xnref.nsg13_lv_nmos[ids]
-echo "ids_xnref = $&ids_xnref"
-let ids_xntail = @n.xdut.xamp.xbias.xntail.nsg13_lv_nmos[ids]
-echo "ids_xntail = $&ids_xntail"
-let ids_xnload = @n.xdut.xamp.xbias.xnload.nsg13_lv_nmos[ids]
-echo "ids_xnload = $&ids_xnload"
-let ids_xnfold = @n.xdut.xamp.xbias.xnfold.nsg13_lv_nmos[ids]
-echo "ids_xnfold = $&ids_xnfold"
-let ids_xndac = @n.xdut.xamp.xbias.xndac.nsg13_lv_nmos[ids]
-echo "ids_xndac = $&ids_xndac"
-let ids_xnpc = @n.xdut.xamp.xbias.xnpc.nsg13_lv_nmos[ids]
-echo "ids_xnpc = $&ids_xnpc"
-let ids_xnfc = @n.xdut.xamp.xbias.xnfc.nsg13_lv_nmos[ids]
-echo "ids_xnfc = $&ids_xnfc"
+foreach device `python3 $ROOT/benches/netlist.py probes run.sp chatrim_bias`
+  let current = @{$device}[ids]
+  let orientation = @{$device}[sdint]
+  echo "ids $device = $&current"
+  echo "sdint $device = $&orientation"
+end
 .endc
 .end

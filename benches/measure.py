@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -409,35 +410,90 @@ def bench_noise_groups(folder, at, density):
 
 # bias lines
 
-def bias_copies(devices):
-    """NMOS copies of the bias block's reference: line, width and length of each bottom device.
+# the lines of the project row: tail, load, fold and DAC
+ROW_LINES = ["vbp", "vbpl", "vbpf", "vbpd"]
+PROBED = re.compile(r"(ids|sdint)\s+(\S+)\s*=\s*(\S*)\s*")
 
-    A cascoded copy feeds its line through a device on ncas, a plain copy drives it directly.
+
+def bias_copies(devices):
+    """NMOS copies of the bias block's reference, found by their nets.
+
+    A copy is every bottom finger on ngate between vss and one node, with the fingers on ncas that
+    take that node to a line, or with the node itself as its line where it has no cascode. Each
+    copy lists the fingers that feed its line and the sign that turns their ids into current
+    drawn from the line, since extraction may split a device and swap its drain and source.
     """
-    nmos = [device for device in devices if device["block"] == "chatrim_bias" and device["kind"] == "nmos"]
+    nmos = [(device, netlist.terminals(device)) for device in devices
+            if device["block"] == "chatrim_bias" and device["kind"] == "nmos"]
+    nodes = {}
+    for device, pins in nmos:
+        ends = {pins["drain"], pins["source"]}
+        if pins["gate"] == "ngate" and "vss" in ends and len(ends) == 2:
+            nodes.setdefault((ends - {"vss"}).pop(), []).append(device)
     copies = []
-    for bottom in nmos:
-        pins = netlist.terminals(bottom)
-        if pins["gate"] != "ngate" or pins["source"] != "vss":
-            continue
-        cascodes = []
-        for device in nmos:
-            other = netlist.terminals(device)
-            if other["gate"] == "ncas" and pins["drain"] in (other["drain"], other["source"]):
-                cascodes.append(other["source"] if other["drain"] == pins["drain"] else other["drain"])
-        if len(cascodes) > 1:
-            raise MeasureError(f"{bottom['path'][-1]} has {len(cascodes)} cascodes")
-        for name in ("w", "l"):
-            if name not in bottom["params"]:
-                raise MeasureError(f"{bottom['path'][-1]} has no {name}")
-        copies.append({
-            "name": bottom["path"][-1],
-            "line": cascodes[0] if cascodes else pins["drain"],
-            "cascoded": bool(cascodes),
-            "width": netlist.number(bottom["params"]["w"]) * netlist.number(bottom["params"].get("m", "1")),
-            "length": netlist.number(bottom["params"]["l"]),
-        })
+    for node, bottoms in nodes.items():
+        cascodes, lines = [], set()
+        for device, pins in nmos:
+            if pins["gate"] == "ncas" and node in (pins["drain"], pins["source"]):
+                cascodes.append(device)
+                lines.add(pins["source"] if pins["drain"] == node else pins["drain"])
+        if len(lines) > 1:
+            raise MeasureError(f"the copy on {node} feeds {len(lines)} lines: {', '.join(sorted(lines))}")
+        line = lines.pop() if lines else node
+        lengths, width = set(), 0.0
+        for device in bottoms:
+            for name in ("w", "l"):
+                if name not in device["params"]:
+                    raise MeasureError(f"{'.'.join(device['path'])} has no {name}")
+            lengths.add(round(netlist.number(device["params"]["l"]), 12))
+            width += netlist.number(device["params"]["w"]) * netlist.number(device["params"].get("m", "1"))
+        if len(lengths) != 1:
+            raise MeasureError(f"the copy on {line} mixes lengths")
+        feeds = [(netlist.device_name(device), 1.0 if netlist.terminals(device)["drain"] == line else -1.0)
+                 for device in (cascodes or bottoms)]
+        copies.append({"name": line, "line": line, "cascoded": bool(cascodes), "width": width,
+                       "length": lengths.pop(), "feeds": feeds})
     return copies
+
+
+def read_probes(path):
+    """Device currents that the bias deck prints, 'ids DEVICE = value' with 'sdint DEVICE = +1 or -1',
+    as current into each device's drain in the netlist."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    printed = {"ids": {}, "sdint": {}}
+    with open(path) as handle:
+        for line in handle:
+            match = PROBED.fullmatch(line.strip())
+            if not match:
+                continue
+            kind, device, value = match.groups()
+            if device in printed[kind]:
+                raise MeasureError(f"{path}: {kind} of {device} printed twice")
+            try:
+                printed[kind][device] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: {kind} of {device} is not a number") from None
+            if not math.isfinite(printed[kind][device]):
+                raise MeasureError(f"{path}: {kind} of {device} is not finite")
+    currents = {}
+    for device, current in printed["ids"].items():
+        orientation = printed["sdint"].get(device)
+        if orientation not in (1.0, -1.0):
+            raise MeasureError(f"{path}: {device} has no orientation of +1 or -1")
+        currents[device] = orientation * current
+    return currents
+
+
+def line_currents(copies, currents):
+    """Current drawn from each line, the sum over the fingers that feed it."""
+    lines = {}
+    for copy in copies:
+        missing = [device for device, _ in copy["feeds"] if device not in currents]
+        if missing:
+            raise MeasureError(f"no current printed for {missing[0]} on {copy['line']}")
+        lines[copy["name"]] = sum(sign * currents[device] for device, sign in copy["feeds"])
+    return lines
 
 
 def bias_lines(copies, currents, reference_current):
@@ -445,35 +501,38 @@ def bias_lines(copies, currents, reference_current):
     current scaled by the copy's width over the reference's."""
     references = [copy for copy in copies if copy["line"] == "ngate"]
     if len(references) != 1:
-        raise MeasureError(f"{len(references)} reference devices on ngate, expected one")
+        raise MeasureError(f"{len(references)} reference copies on ngate, expected one")
     reference = references[0]
+    missing = [line for line in ROW_LINES if line not in {copy["line"] for copy in copies}]
+    if missing:
+        raise MeasureError(f"no copy feeds {', '.join(missing)}")
     lines = []
     for copy in copies:
         if copy is reference:
             continue
         if not math.isclose(copy["length"], reference["length"], rel_tol=1e-6):
-            raise MeasureError(f"{copy['name']} is not of the reference's length")
+            raise MeasureError(f"the copy on {copy['line']} is not of the reference's length")
         design = reference_current * copy["width"] / reference["width"]
         current = currents[copy["name"]]
+        if copy["line"] in ROW_LINES and not current > 0:
+            raise MeasureError(f"{copy['line']} carries {current:.4g} A, no current into its copy")
         lines.append((copy["line"], copy["cascoded"], current, design, 100.0 * (current / design - 1.0)))
-    if not any(cascoded for _, cascoded, _, _, _ in lines):
-        raise MeasureError("no cascoded line in the bias block")
     return lines
 
 
 def bench_bias(folder):
     circuits, top = netlist.read_deck(os.path.join(folder, "run.sp"))
     copies = bias_copies(netlist.leaves(circuits, top))
-    names = ["ibias"] + [f"ids_{copy['name']}" for copy in copies]
-    found = read_figures(os.path.join(folder, "run.log"), names)
-    if not found["ibias"] > 0:
+    log = os.path.join(folder, "run.log")
+    reference_current = read_figures(log, ["ibias"])["ibias"]
+    if not reference_current > 0:
         raise MeasureError("the reference current is not positive")
-    lines = bias_lines(copies, {copy["name"]: found[f"ids_{copy['name']}"] for copy in copies}, found["ibias"])
+    lines = bias_lines(copies, line_currents(copies, read_probes(log)), reference_current)
     for line, _, current, design, error in lines:
         emit(f"{line}_ua", current * 1e6)
         emit(f"{line}_design_ua", design * 1e6)
         emit(f"{line}_error_pct", error, 3)
-    emit("line_error_pct", max(abs(error) for _, cascoded, _, _, error in lines if cascoded), 3)
+    emit("line_error_pct", max(abs(error) for line, _, _, _, error in lines if line in ROW_LINES), 3)
 
 
 TRIM_COLUMNS = ["time", "trim", "done", "sign", "bit4", "bit3", "bit2", "bit1", "bit0"]

@@ -2,6 +2,7 @@
 
 import os
 import re
+import sys
 
 MOS_KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos",
              "sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
@@ -134,3 +135,29 @@ def terminals(device):
     if device["kind"] is None or len(device["nets"]) != 4:
         raise NetlistError(f"{'.'.join(device['path'])} is not a four-terminal MOS device")
     return dict(zip(("drain", "gate", "source", "bulk"), device["nets"]))
+
+
+def device_name(device):
+    """The name that ngspice gives a kit MOS device inside its subcircuit, for @name[ids]."""
+    return "n." + ".".join(device["path"]) + ".n" + device["cell"]
+
+
+def main(argv):
+    if len(argv) != 3 or argv[0] != "probes":
+        print("usage: netlist.py probes DECK BLOCK", file=sys.stderr)
+        return 2
+    try:
+        devices = leaves(*read_deck(argv[1]))
+    except NetlistError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    names = [device_name(device) for device in devices if device["block"] == argv[2] and device["kind"] == "nmos"]
+    if not names:
+        print(f"netlist: no nmos device in {argv[2]}", file=sys.stderr)
+        return 1
+    print(" ".join(names))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -391,7 +391,7 @@ def worst_tie_distance(regions, ties, tolerance=LU_TOLERANCE_UM, limit=LU_CELL_L
     return best, location
 
 
-def check_latchup(region):
+def check_latchup(region, passive=False):
     activ = region(ACTIV)
     if not activ:
         raise CheckError("no Activ (1/0) in the cell, so LU.b cannot run")
@@ -407,6 +407,10 @@ def check_latchup(region):
 
     # deck: nactiv = activ not (psd join nsd_block), ptap = activ and psd and pwell
     nactiv = subtract(activ, merge(psd + nsd_block))
+    if passive:
+        if nactiv:
+            raise CheckError("N+ Activ in a cell given as passive, which has only substrate ties")
+        return None, None
     if not nactiv:
         raise CheckError("no N+ Activ (Activ outside pSD and nSD:block), so LU.b cannot run")
     nact_fet = subtract(nactiv, not_pwell)
@@ -423,7 +427,7 @@ def check_latchup(region):
 
 # report
 
-def run(path, cell_name):
+def run(path, cell_name, passive=False):
     cell = load_cell(path, cell_name)
     merged = {}
 
@@ -438,7 +442,7 @@ def run(path, cell_name):
     lines = []
     problems = []
 
-    worst, location = check_latchup(region)
+    worst, location = check_latchup(region, passive)
     if worst is None:
         lines.append("lu_b_worst_um = none")
     else:
@@ -470,10 +474,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing on a flattened GDS cell")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only top-level cell)")
+    parser.add_argument("--passive", action="store_true",
+                        help="the cell holds resistors, capacitors and substrate ties only, so LU.b has nothing to judge")
     arguments = parser.parse_args(argv)
 
     try:
-        lines, problems = run(arguments.gds, arguments.cell)
+        lines, problems = run(arguments.gds, arguments.cell, arguments.passive)
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

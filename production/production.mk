@@ -3,18 +3,18 @@ SAMPLE ?= 1
 SAMPLES ?= 20
 JOBS ?= 2
 TEMPS ?= -40,85
-CORE ?= auto
+NETLISTS ?= auto
 PRODUCTION_DIR ?= build/production
 CODE_FILE ?= $(PRODUCTION_DIR)/$(CORNER)_sample_$(SAMPLE)/fuse_code.txt
-EXTRACTED_CORE := build/extracted/chatrim_core.spice
+EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
 
-TESTER = $(PYTHON) production/tester.py --config signoff/chatrim.toml --corner $(CORNER) --core $(CORE) --out $(PRODUCTION_DIR)
+TESTER = $(PYTHON) production/tester.py --config signoff/chatrim.toml --corner $(CORNER) --netlists $(NETLISTS) --out $(PRODUCTION_DIR)
 
-# the drawn core is used once its GDS exists
-PRODUCTION_INPUTS := tools $(RTL_VVP) $(if $(wildcard $(CORE_GDS)),$(EXTRACTED_CORE))
+# the drawn blocks are used once their GDS exist
+PRODUCTION_INPUTS := tools $(RTL_VVP) $(if $(wildcard $(CORE_GDS)),$(EXTRACTED))
 
-$(EXTRACTED_CORE): $(CORE_GDS)
-	$(SIGNOFF) extract signoff/chatrim.toml chatrim_core
+build/extracted/%.spice: build/gds/%.gds
+	$(SIGNOFF) extract signoff/chatrim.toml $*
 
 trim: $(PRODUCTION_INPUTS)
 	$(TESTER) trim --sample $(SAMPLE) --code $(CODE_FILE)

@@ -19,8 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, read_table, sample_at  # noqa: E402
 
 HERE = ROOT / "production"
-CORE = "chatrim_core"
-EXTRACTED = Path("build/extracted") / f"{CORE}.spice"
+EXTRACTED = Path("build/extracted")
 TOP_CELLS = ["spice/chatrim_amp.spice", "spice/chatrim.spice"]
 TRIM_LOGIC = "benches/lib/trim_logic.spice"
 FUSE_LOGIC = "production/fuse_logic.spice"
@@ -155,25 +154,32 @@ def spiceinit(pdk_root):
 # netlists
 
 def cell_files(config, choice):
-    """The cell files in signoff's order, extracted core first, and a line that says which core is used."""
+    """The cell files, extractions first as signoff orders them, and a line that says which blocks are drawn."""
     library = config.get("library", {})
-    plain = [library.get("schematic", "spice/{cell}.spice").format(cell=cell) for cell in library.get("cells", [])]
-    core = next((cell for cell in config.get("cell", []) if cell.get("name") == CORE), None)
-    if core is None:
-        raise TesterError(f"the configuration lists no cell {CORE}")
-    schematic = core["schematic"] if isinstance(core["schematic"], list) else [core["schematic"]]
-    extracted, layout = ROOT / EXTRACTED, ROOT / core.get("layout", "")
-    if choice != "schematic" and extracted.is_file():
-        if core.get("layout") and layout.is_file() and layout.stat().st_mtime > extracted.stat().st_mtime:
-            raise TesterError(f"{EXTRACTED} is older than {core['layout']}: run signoff extract signoff/chatrim.toml {CORE}")
-        files = [str(EXTRACTED)] + plain
-        said = f"{CORE} extracted ({EXTRACTED}), {', '.join(library.get('cells', []))} schematic"
-    elif choice == "extracted":
-        raise TesterError(f"no extracted core at {EXTRACTED}: run make layout, then signoff extract")
-    else:
-        files = schematic + plain
-        said = "schematic throughout, no extracted core"
-    files += TOP_CELLS
+    cells = [dict(name=name) for name in library.get("cells", [])] + config.get("cell", [])
+    extractions, schematics, drawn, plain = [], [], [], []
+    for cell in cells:
+        name = cell["name"]
+        layout = cell.get("layout", library.get("layout", "").format(cell=name))
+        schematic = cell.get("schematic", library.get("schematic", "spice/{cell}.spice").format(cell=name))
+        schematic = schematic if isinstance(schematic, list) else [schematic]
+        extracted = EXTRACTED / f"{name}.spice"
+        if choice == "schematic" or not layout:
+            schematics += schematic
+            plain.append(name)
+            continue
+        if not (ROOT / extracted).is_file():
+            if choice == "extracted":
+                raise TesterError(f"no extraction of {name} at {extracted}: run make layout, then signoff extract")
+            schematics += schematic
+            plain.append(name)
+            continue
+        if (ROOT / layout).is_file() and (ROOT / layout).stat().st_mtime > (ROOT / extracted).stat().st_mtime:
+            raise TesterError(f"{extracted} is older than {layout}: run signoff extract signoff/chatrim.toml {name}")
+        extractions.append(str(extracted))
+        drawn.append(name)
+    said = f"extracted {', '.join(drawn) or 'none'}, schematic {', '.join(plain) or 'none'}"
+    files = extractions + schematics + TOP_CELLS
     missing = [name for name in files if not (ROOT / name).is_file()]
     if missing:
         raise TesterError(f"missing netlist {', '.join(missing)}")
@@ -205,7 +211,7 @@ class Part:
     config: dict
     corner: Corner
     sample: int
-    core: str
+    netlists: str
     out: Path
     pdk_root: str
 
@@ -233,7 +239,7 @@ def run_deck(part, step, template, logic, fields):
     for old in folder.iterdir():
         if old.is_file() or old.is_symlink():
             old.unlink()
-    files, said = cell_files(part.config, part.core)
+    files, said = cell_files(part.config, part.netlists)
     cells = "\n".join(f'.include "{ROOT / name}"' for name in files)
     fields = dict(fields, header=header(part.config, part.corner, part.sample, part.pdk_root), cells=cells,
                   logic=logic_text(logic, folder))
@@ -640,7 +646,8 @@ def main(argv=None):
     parser.add_argument("--sample", type=int, default=1, help="mismatch seed as signoff numbers it, 0 for none")
     parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
-    parser.add_argument("--core", choices=["auto", "extracted", "schematic"], default="auto")
+    parser.add_argument("--netlists", choices=["auto", "extracted", "schematic"], default="auto",
+                        help="the drawn blocks by their extractions or by their schematics")
     parser.add_argument("--out", default="build/production")
     parser.add_argument("--code", help="fuse code file, default OUT/CORNER_sample_N/fuse_code.txt")
     parser.add_argument("--table", help="lot table, default OUT/lot_CORNER.txt")
@@ -659,16 +666,16 @@ def main(argv=None):
         bounds = limits(config)
         out = ROOT / args.out
         if args.step == "drift":
-            parts = [Part(config, corner, sample, args.core, out, pdk_root) for sample in range(1, args.samples + 1)]
+            parts = [Part(config, corner, sample, args.netlists, out, pdk_root) for sample in range(1, args.samples + 1)]
             temps = [float(t) for t in args.temps.split(",")]
             return command_drift(parts, temps, args.jobs, args.table or out / f"drift_{corner.name}.txt")
         if args.step == "codes":
-            part = Part(config, corner, args.sample, args.core, out, pdk_root)
+            part = Part(config, corner, args.sample, args.netlists, out, pdk_root)
             return command_codes(part, args.table or out / f"codes_{part.name}.txt")
         if args.step == "lot":
-            parts = [Part(config, corner, sample, args.core, out, pdk_root) for sample in range(1, args.samples + 1)]
+            parts = [Part(config, corner, sample, args.netlists, out, pdk_root) for sample in range(1, args.samples + 1)]
             return command_lot(parts, bounds, args.jobs, args.table or out / f"lot_{corner.name}.txt")
-        part = Part(config, corner, args.sample, args.core, out, pdk_root)
+        part = Part(config, corner, args.sample, args.netlists, out, pdk_root)
         code_path = Path(args.code) if args.code else part.folder / "fuse_code.txt"
         if args.step == "trim":
             return command_trim(part, code_path)

@@ -38,8 +38,8 @@ def write(path, shapes, cell_name="top"):
     return path
 
 
-def check(path, capsys, cell_name="top"):
-    code = kit_rules.main([str(path), "--cell", cell_name])
+def check(path, capsys, cell_name="top", *options):
+    code = kit_rules.main([str(path), "--cell", cell_name, *options])
     captured = capsys.readouterr()
     values = {}
     for line in captured.out.splitlines():
@@ -334,6 +334,23 @@ def test_only_pplus_activ_fails(tmp_path, capsys):
     code, _, error = check(write(tmp_path / "a.gds", shapes), capsys)
     assert code == 2
     assert "N+" in error
+
+
+def test_passive_cell_reports_no_latchup(tmp_path, capsys):
+    shapes = [
+        (ACTIV, (0.0, 0.0, 1.0, 1.0)),
+        (PSD, (-0.5, -0.5, 1.5, 1.5)),
+        (METAL1, PAD),
+    ]
+    code, output, _ = check(write(tmp_path / "a.gds", shapes), capsys, "top", "--passive")
+    assert code == 0
+    assert output["lu_b_worst_um"] == "none"
+
+
+def test_passive_cell_with_nplus_fails(tmp_path, capsys):
+    code, _, error = check(write(tmp_path / "a.gds", transistor()), capsys, "top", "--passive")
+    assert code == 2
+    assert "passive" in error
 
 
 def test_slanted_metal_fails(tmp_path, capsys):

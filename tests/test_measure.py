@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+import netlist  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "measure")
 
@@ -321,3 +322,89 @@ def test_noise_interpolates_in_log(tmp_path, capsys):
 def test_command_line_fails_on_an_empty_folder(tmp_path):
     assert measure.main(["openloop", "--folder", str(tmp_path)]) == 1
     assert measure.main(["trim", "--folder", str(tmp_path)]) == 1
+
+
+# bias lines, found by net in an extracted block
+
+def bias_folder(tmp_path, changes=None):
+    """The extracted case with some printed values replaced, keyed 'ids x4' or 'sdint x4';
+    None drops the line."""
+    text = open(os.path.join(CASES, "bias_extracted.log")).read()
+    for key, value in (changes or {}).items():
+        kind, device = key.split()
+        name = f"{kind} n.xbias.{device}.nsg13_lv_nmos = "
+        start = text.index(name)
+        end = text.index("\n", start) + 1
+        text = text[:start] + ("" if value is None else f"{name}{value}\n") + text[end:]
+    (tmp_path / "run.log").write_text(text)
+    (tmp_path / "run.sp").write_text(open(os.path.join(CASES, "bias_extracted.sp")).read())
+    return str(tmp_path)
+
+
+def bias_figures(folder, capsys):
+    assert measure.main(["bias", "--folder", folder]) == 0
+    return {name.strip(): float(value) for name, _, value in
+            (line.partition("=") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_bias_lines_sum_split_and_turned_fingers(tmp_path, capsys):
+    found = bias_figures(bias_folder(tmp_path), capsys)
+    assert found["vbp_ua"] == pytest.approx(10.2)
+    assert found["vbp_error_pct"] == pytest.approx(2.0)
+    assert found["vbpl_design_ua"] == pytest.approx(30.0)
+    assert found["vbpl_error_pct"] == pytest.approx(-3.0)
+    assert found["vbpd_error_pct"] == pytest.approx(-0.5)
+    assert found["vbpc_design_ua"] == pytest.approx(5.0)
+    assert found["vbpfc_ua"] == pytest.approx(11.0)
+    # the plain copies are printed but left out of the worst line
+    assert found["line_error_pct"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("tail, load, worst", [("4.4E-06", "9.9E-06", 4.0), ("4.1E-06", "9.65E-06", 3.5)])
+def test_bias_worst_line_in_both_orders(tmp_path, capsys, tail, load, worst):
+    changes = {"ids x4": tail, "ids x9": load, "ids x10": load, "ids x11": load}
+    found = bias_figures(bias_folder(tmp_path, changes), capsys)
+    assert found["line_error_pct"] == pytest.approx(worst)
+
+
+def test_bias_turned_finger_counts_against_its_line(tmp_path, capsys):
+    # x4 read the netlist's way round takes its current off the tail line
+    found = bias_figures(bias_folder(tmp_path, {"sdint x4": "1"}), capsys)
+    assert found["vbp_ua"] == pytest.approx(1.8)
+
+
+def test_bias_line_giving_current_back_fails(tmp_path):
+    assert measure.main(["bias", "--folder", bias_folder(tmp_path, {"sdint x5": "-1"})]) == 1
+
+
+@pytest.mark.parametrize("changes", [{"ids x13": None}, {"ids x13": "1.01E-05x"}, {"ids x13": "nan"},
+                                     {"sdint x13": None}, {"sdint x13": "0"}])
+def test_bias_missing_or_garbled_current_fails(tmp_path, changes):
+    assert measure.main(["bias", "--folder", bias_folder(tmp_path, changes)]) == 1
+
+
+def test_bias_current_printed_twice_fails(tmp_path):
+    folder = bias_folder(tmp_path)
+    with open(os.path.join(folder, "run.log"), "a") as handle:
+        handle.write("ids n.xbias.x13.nsg13_lv_nmos = 1E-05\n")
+    assert measure.main(["bias", "--folder", folder]) == 1
+
+
+def test_bias_missing_log_fails(tmp_path):
+    folder = bias_folder(tmp_path)
+    os.remove(os.path.join(folder, "run.log"))
+    assert measure.main(["bias", "--folder", folder]) == 1
+
+
+def test_bias_line_without_copy_fails(tmp_path):
+    folder = bias_folder(tmp_path)
+    deck = os.path.join(folder, "run.sp")
+    text = open(deck).read().replace("X15 vbpd ncas ndac", "X15 vbpf ncas ndac")
+    open(deck, "w").write(text)
+    assert measure.main(["bias", "--folder", folder]) == 1
+
+
+def test_bias_probes_are_the_nmos_of_the_block(capsys):
+    assert netlist.main(["probes", os.path.join(CASES, "bias_extracted.sp"), "chatrim_bias"]) == 0
+    names = capsys.readouterr().out.split()
+    assert names == [f"n.xbias.x{index}.nsg13_lv_nmos" for index in range(20)]

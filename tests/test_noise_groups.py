@@ -265,49 +265,12 @@ def test_empty_group_fails(tmp_path):
 
 # bias lines
 
-def bias_folder(tmp_path, log="bias_run.log"):
-    for name in ("run.sp", "cells.spice"):
-        shutil.copy(os.path.join(CASES, name), tmp_path / name)
-    shutil.copy(os.path.join(CASES, log), tmp_path / "run.log")
-    return tmp_path
-
-
 def test_bias_copies_are_read_from_the_netlist():
     copies = {copy["line"]: copy for copy in measure.bias_copies(case_devices())}
     assert set(copies) == {"ngate", "vbp", "vbpl", "vbpf", "vbpd", "vbpc", "vbpfc"}
     assert [line for line, copy in copies.items() if copy["cascoded"]] == ["ngate", "vbp", "vbpl", "vbpf", "vbpd"]
     assert copies["vbpl"]["width"] == pytest.approx(15e-6)
     assert copies["vbpd"]["width"] == pytest.approx(5e-6)
-
-
-def test_bias_known_answer(tmp_path, capsys):
-    assert measure.main(["bias", "--folder", str(bias_folder(tmp_path))]) == 0
-    found = figures(capsys.readouterr().out)
-    assert found["vbp_error_pct"] == pytest.approx(2.0)
-    assert found["vbpl_design_ua"] == pytest.approx(30.0)
-    assert found["vbpl_error_pct"] == pytest.approx(-3.0)
-    assert found["vbpd_design_ua"] == pytest.approx(10.0)
-    assert found["vbpc_design_ua"] == pytest.approx(5.0)
-    assert found["vbpc_error_pct"] == pytest.approx(10.0)
-    # the plain copies are printed but left out of the worst line
-    assert found["line_error_pct"] == pytest.approx(3.0)
-
-
-def test_bias_missing_current_fails(tmp_path):
-    assert measure.main(["bias", "--folder", str(bias_folder(tmp_path, "bias_missing.log"))]) == 1
-
-
-def test_bias_garbled_current_fails(tmp_path):
-    folder = bias_folder(tmp_path)
-    text = (folder / "run.log").read_text().replace("ids_xnfold = 1E-05", "ids_xnfold = 1E-05x")
-    (folder / "run.log").write_text(text)
-    assert measure.main(["bias", "--folder", str(folder)]) == 1
-
-
-def test_bias_missing_log_fails(tmp_path):
-    folder = bias_folder(tmp_path)
-    os.remove(folder / "run.log")
-    assert measure.main(["bias", "--folder", str(folder)]) == 1
 
 
 def test_bias_without_reference_fails():

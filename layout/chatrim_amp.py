@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+from drawing import LAYERS, ROOT, Canvas, finish, gdstk, snap, strap_width, write
+
+OUTPUT = ROOT / "build/gds/chatrim_amp.gds"
+TOP = "chatrim_amp"
+EXTERNAL = ["vdd", "vss", "ibias", "pd", "inp", "out", "trim_en", "code5", "code4", "code3", "code2", "code1",
+            "code0", "det", "tap", "fb"]
+
+# leaves left to right above the core, each with its gap to the next
+ROW = [("chatrim_bias", 6.0), ("chatrim_switch", 6.0), ("chatrim_trimdac", 6.0), ("chatrim_divider", 0.0)]
+ALIGNED = ("chatrim_switch", "inm")
+
+# channel tracks from the core upwards, and the nets that go on down the left side to the core's lower edge
+TRACKS = ["cxb", "cxa", "vbpc", "vbp", "inp", "vbpl", "out", "vdd", "vss", "tap", "fb", "det", "trim_en",
+          "code0", "code1", "code2", "code3", "code4", "code5", "vbpd", "ibias", "pd", "vbpfc", "vbpf"]
+DOWN = ["vss", "pd", "vbpfc", "vbpf"]
+
+# supply currents in uA, for the rails' widths
+CURRENT = {"vdd": 700, "vss": 700}
+SPACE = 0.6
+SIDE_PITCH = 3.0
+MARGIN = 3.0
+PIN_DEPTH = 2.0
+BOUNDARY = (189, 4)
+
+
+def width(net):
+    return strap_width(CURRENT.get(net, 0), 1.5 if net in CURRENT else 0.5)
+
+
+def load(folder, name):
+    path = folder / f"{name}.gds"
+    if not path.exists():
+        raise SystemExit(f"{path} is missing, draw the block first")
+    tops = gdstk.read_gds(str(path)).top_level()
+    if len(tops) != 1 or tops[0].name != name:
+        raise SystemExit(f"{path} must hold the one top cell {name}")
+    return tops[0]
+
+
+def pins(cell):
+    """Each port label with the Metal3 trunk under it: net, x, trunk width, and whether it is at the top edge."""
+    (_, low), (_, high) = cell.bounding_box()
+    trunks = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == LAYERS["m3"]]
+    found = []
+    for label in cell.labels:
+        if (label.layer, label.texttype) != (LAYERS["m3"][0], 2):
+            continue
+        x, y = label.origin
+        under = [box for box in trunks if box[0][0] <= x <= box[1][0] and box[0][1] <= y <= box[1][1]]
+        ends = [box for box in under if abs(box[0][1] - low) < 0.1 or abs(box[1][1] - high) < 0.1]
+        if not ends:
+            raise SystemExit(f"{cell.name}: the port {label.text} has no Metal3 trunk at an edge")
+        box = max(ends, key=lambda box: box[1][1] - box[0][1])
+        found.append((label.text, snap((box[0][0] + box[1][0]) / 2), snap(box[1][0] - box[0][0]),
+                      abs(box[1][1] - high) < 0.1))
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--blocks", type=Path, default=ROOT / "build/gds", help="folder of the blocks' GDS")
+    parser.add_argument("--output", type=Path, default=OUTPUT)
+    args = parser.parse_args()
+    core = load(args.blocks, "chatrim_core")
+    leaves = {name: load(args.blocks, name) for name, _ in ROW}
+    (core_x0, core_y0), (core_x1, core_y1) = core.bounding_box()
+    core_pins = pins(core)
+
+    # leaf positions, the aligned leaf's pin over the core's own
+    widths = {name: cell.bounding_box()[1][0] - cell.bounding_box()[0][0] for name, cell in leaves.items()}
+    offsets, x = {}, 0.0
+    for name, gap in ROW:
+        offsets[name] = x - leaves[name].bounding_box()[0][0]
+        x += widths[name] + gap
+    anchor, net = ALIGNED
+    leaf_x = next(x for pin, x, _, top in pins(leaves[anchor]) if pin == net and not top) + offsets[anchor]
+    core_pin_x = next(x for pin, x, _, top in core_pins if pin == net and top)
+    shift = core_pin_x - leaf_x
+    offsets = {name: snap(offset + shift) for name, offset in offsets.items()}
+
+    # heights: lower channel, core, upper channel, leaves
+    pitch = {net: width(net) + SPACE for net in TRACKS}
+    lower = [net for net in reversed(TRACKS) if net in DOWN]
+    lower_y, y = {}, MARGIN
+    for net in lower:
+        lower_y[net] = snap(y + width(net) / 2)
+        y += pitch[net]
+    core_y = snap(y + MARGIN - core_y0)
+    core_top = core_y + core_y1
+    track_y, y = {}, core_top + MARGIN
+    for net in TRACKS:
+        track_y[net] = snap(y + width(net) / 2)
+        y += pitch[net]
+    leaf_y = snap(y + MARGIN)
+
+    # left side column for the nets that reach the core's lower edge, outermost from the highest track
+    side_x = {net: snap(MARGIN + index * SIDE_PITCH) for index, net in enumerate(lower)}
+    left_edge = MARGIN + len(lower) * SIDE_PITCH + MARGIN
+    low_x = min([core_x0] + [offsets[name] + leaves[name].bounding_box()[0][0] for name in leaves])
+    dx = snap(left_edge - low_x)
+    core_origin = (snap(dx), core_y)
+    origins = {name: (snap(offsets[name] + dx), leaf_y - leaves[name].bounding_box()[0][1]) for name in leaves}
+    right = max([core_origin[0] + core_x1] + [origins[name][0] + leaves[name].bounding_box()[1][0] for name in leaves])
+    cell_right = snap(right + MARGIN + PIN_DEPTH)
+
+    canvas = Canvas(TOP)
+    canvas.cell.add(gdstk.Reference(core, core_origin))
+    for name, origin in origins.items():
+        canvas.cell.add(gdstk.Reference(leaves[name], origin))
+
+    # stubs from every pin to its track
+    stubs = []
+    for net, x, size, top in core_pins:
+        x = snap(x + core_origin[0])
+        if top:
+            stubs.append((net, x, size, core_top, track_y, "core"))
+        elif net in lower_y:
+            stubs.append((net, x, size, core_y, lower_y, "core"))
+    for name, cell in leaves.items():
+        for net, x, size, top in pins(cell):
+            if top:
+                raise SystemExit(f"{name}: the port {net} must reach the lower edge")
+            stubs.append((net, snap(x + origins[name][0]), size, leaf_y, track_y, name))
+    drawn, spans = [], {}
+    for net, x, size, edge, tracks, owner in stubs:
+        if net == ALIGNED[1]:
+            low, high = core_top, leaf_y
+        elif net not in tracks:
+            raise SystemExit(f"{owner}: the net {net} has no track")
+        else:
+            low, high = min(edge, tracks[net] - width(net) / 2), max(edge, tracks[net] + width(net) / 2)
+            spans.setdefault((net, tracks is lower_y), []).append(x)
+        canvas.wire("m3", net, False, x, low, high, size)
+        drawn.append((net, x, size, low, high, owner))
+    problems = crossings(drawn)
+    if problems:
+        raise SystemExit("stubs that meet: " + "; ".join(problems))
+
+    # tracks, with the side column and the pins at the right edge
+    for (net, down), xs in spans.items():
+        low, high = min(xs) - width(net) / 2, max(xs) + width(net) / 2
+        if net in side_x:
+            low = side_x[net] - width(net) / 2
+        if net in EXTERNAL and not down:
+            high = cell_right
+        canvas.wire("m4", net, True, (lower_y if down else track_y)[net], low, high, width(net))
+    for net, x in side_x.items():
+        canvas.wire("m4", net, False, x, lower_y[net] - width(net) / 2, track_y[net] + width(net) / 2, width(net))
+    finish(canvas)
+
+    # ports at the right edge, the leaves' labels kept as text
+    canvas.cell.flatten()
+    labels = [label for label in canvas.cell.labels]
+    canvas.cell.remove(*labels, *[polygon for polygon in canvas.cell.polygons if polygon.datatype == 2])
+    for label in labels:
+        if label.texttype == 2:
+            canvas.cell.add(gdstk.Label(label.text, label.origin, layer=label.layer, texttype=25))
+    for net in EXTERNAL:
+        if net not in track_y:
+            raise SystemExit(f"port {net} has no track")
+        y, half = track_y[net], width(net) / 2
+        canvas.cell.add(gdstk.rectangle((cell_right - PIN_DEPTH, y - half), (cell_right, y + half), *pin_layer("m4")))
+        canvas.cell.add(gdstk.Label(net, (snap(cell_right - PIN_DEPTH / 2), y), layer=LAYERS["m4"][0], texttype=2))
+    (_, _), (_, top) = canvas.cell.bounding_box()
+    canvas.cell.add(gdstk.rectangle((0, 0), (cell_right, snap(top + MARGIN)), *BOUNDARY))
+    write(canvas.cell, args.output.resolve())
+
+
+def pin_layer(metal):
+    return LAYERS[metal][0], 2
+
+
+def crossings(stubs):
+    """Metal3 stubs of two nets that come closer than the wide-metal space."""
+    found = []
+    for index, (net, x, size, low, high, owner) in enumerate(stubs):
+        for other, other_x, other_size, other_low, other_high, other_owner in stubs[index + 1:]:
+            apart = abs(x - other_x) >= (size + other_size) / 2 + 0.3
+            if net != other and not apart and low < other_high + 0.3 and other_low < high + 0.3:
+                found.append(f"{owner} {net} and {other_owner} {other} at x {x:.2f}")
+    return found
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -221,7 +221,7 @@ Then the part is checked in mission mode with the blown code on fuse_code and st
 | SAMPLES | 20 | parts in a lot |
 | JOBS | 2 | ngspice runs at once, at most 2 |
 | TEMPS | -40,85 | temperatures at which `make trim-drift` reads the fused parts |
-| CORE | auto | `extracted`, `schematic`, or auto (extracted when available) |
+| NETLISTS | auto | `extracted`, `schematic`, or auto (each drawn block by its extraction when available) |
 | PRODUCTION_DIR | build/production | run folders, code files and tables |
 | CODE_FILE | PRODUCTION_DIR/CORNER_sample_SAMPLE/fuse_code.txt | fuse code written by `make trim` and read by `make trim-verify` |
 
