@@ -28,17 +28,30 @@ test: tools rtl layout pytest kit-rules antenna wire-loads-check signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the whole circuit beside the blocks' and the macro's configurations, one after another, each into its log
 signoff: tools rtl layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/runs
+	@( $(SIGNOFF) run signoff/chatrim.toml > build/runs/chatrim.log 2>&1; echo $$? > build/runs/chatrim.status ) & \
+	for config in $(filter-out signoff/chatrim.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status; \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat build/runs/$$name.log; \
+	  [ "$$(cat build/runs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # every block from its netlist's sizes, then the macro and its LEF
 layout:
 	@for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
 	$(PYTHON_EXE) layout/chatrim_amp.py
 	$(PYTHON) layout/lef.py build/gds/chatrim_amp.gds $(MACRO_LEF)
+	$(PYTHON) layout/wire_loads.py --unloaded build/spice/chatrim_amp.spice
 
 # the layout pictures of the README and the datasheet, outside CI
 layout-png: layout

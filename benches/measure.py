@@ -292,7 +292,7 @@ BLOCK_GROUPS = {"chatrim_divider": "divider", "chatrim_switch": "switch", "chatr
 NOISE_GROUPS = ["pair", "mirror", "fold", "cascode", "tail", "stage2", "core_other",
                 "divider", "switch", "bias", "dac", "other"]
 OPTIONAL_GROUPS = {"core_other", "other"}
-NOISY_CELLS = {"rppd", "rsil", "rhigh"}
+NOISY_CELLS = {"rppd", "rsil", "rhigh", "resistor"}
 # agreement of the groups with the spectrum
 NOISE_TOLERANCE = 0.01
 
@@ -339,12 +339,16 @@ def noise_group(device):
 def device_totals(printed, devices):
     """Output noise density of each device, from its total alone: its parts also add up to it."""
     paths = {".".join(device["path"]): device for device in devices}
+    resistors = sorted((key for key, device in paths.items() if device["cell"] == "resistor"), key=len, reverse=True)
     names = {}
     for name, value in printed:
         if not name.startswith("onoise_") or name == "onoise_spectrum":
             continue
         _, dot, rest = name[len("onoise_"):].partition(".")
         path, dot, inner = rest.rpartition(".")
+        plain = [key for key in resistors if rest == key or rest.startswith(key + "_")]
+        if plain:
+            path, dot, inner = plain[0], ".", rest[len(plain[0]):]
         if not dot or path not in paths:
             raise MeasureError(f"noise of {name} maps to no device of the netlist")
         names.setdefault(path, []).append((inner, value))

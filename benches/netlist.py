@@ -107,6 +107,13 @@ def leaves(circuits, top):
 
     def walk(body, path, nets, block, block_path):
         for words in body:
+            if words[0].startswith("r") and len(words) >= 4 and block is not None:
+                # a plain resistor in a block, as extraction ties a floating node to ground
+                local = [pin if pin == "0" else nets.get(pin, ".".join(path[len(block_path):] + (pin,)))
+                         for pin in words[1:3]]
+                devices.append({"path": path + (words[0],), "cell": "resistor", "kind": None,
+                                "nets": local, "block": block, "params": {}})
+                continue
             if not words[0].startswith("x"):
                 continue
             name, pins, cell, params = instance(words)

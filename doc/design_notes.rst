@@ -235,3 +235,13 @@ Power-down
 ----------
 
 pd cuts the reference at its pin with a PMOS series switch (the pin sits near 0.62 V, where an NMOS switch would not conduct at ss_cold), pulls ncas and ngate to vss, every PMOS gate line to vdd, and n1 to vss, and holds out at vss through a 1 um by 0.5 um NMOS of about 3 kOhm. With the reference cut, every PMOS line's diode settles at the leakage of its cut-off NMOS copy, so the pull-ups are redundant except on vbpl: without its pull-up the 360 um load leaks 0.995 uA at ff_hot and 1.06 uA at ff, 85 C and 1.32 V. Every other single pull-up or pull-down left out moved pd_current by under 1 nA at tt. The planted fault therefore ties the gate of the series switch to vss, a slip that keeps mission mode working and feeds 10 uA in power-down.
+
+Bias currents read on the extracted block
+-----------------------------------------
+
+The first run of the bias bench on the drawn bias block gave the load line 10.1 uA against its 30 uA at tt, while the schematic gave 30.2 uA. PSP reports ids in the direction of the terminal that it takes as the drain, and extraction wrote two of the three load fingers with drain and source exchanged, so their currents came out negative and the sum fell to a third. The bench now prints sdint for every finger (-1 where the netlist's source acts as the drain), and the measurement multiplies by it. Schematic and extracted block then agree to 0.1 nA on every line (line_error_pct 0.848 % on both, ``signoff sim signoff/chatrim.toml bias --corner tt`` and the same bench with the bias drawn).
+
+Antenna ratio on pd
+-------------------
+
+The first drawing of the bias block failed the kit's antenna rule Ant.b on pd, at a cumulative ratio near 255 against 200. The gates on pd (about 0.7 um2) have no diffusion on the net inside the block, and the reference's series switch reached the pd trunk only through a Metal4 link, so the Metal4 area counted against those gates during manufacture. The switch now sits on the pd Metal3 trunk with the power-down inverter's PMOS beside it, so every pd gate is joined below Metal4, and the antenna deck finds nothing.

@@ -22,6 +22,8 @@ DOWN = ["vss", "pd", "vbpfc", "vbpf"]
 # supply currents in uA, for the rails' widths
 CURRENT = {"vdd": 700, "vss": 700}
 SPACE = 0.6
+# feedback and input nets kept further from their neighbours, since every fF on them loads the tap
+CLEAR = {"inp": 1.5, "tap": 1.5, "fb": 1.5}
 SIDE_PITCH = 3.0
 MARGIN = 3.0
 PIN_DEPTH = 2.0
@@ -94,8 +96,9 @@ def main():
     core_top = core_y + core_y1
     track_y, y = {}, core_top + MARGIN
     for net in TRACKS:
+        y += CLEAR.get(net, 0.0)
         track_y[net] = snap(y + width(net) / 2)
-        y += pitch[net]
+        y += pitch[net] + CLEAR.get(net, 0.0)
     leaf_y = snap(y + MARGIN)
 
     # left side column for the nets that reach the core's lower edge, outermost from the highest track

@@ -88,9 +88,15 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--extracted", type=Path, default=ROOT / "build/extracted")
     parser.add_argument("--check", action="store_true", help="compare with the committed loads, write nothing")
+    parser.add_argument("--unloaded", type=Path, help="write the macro's netlist without its wire loads here, and stop")
     args = parser.parse_args()
-    loads = measure(args.extracted)
     text = NETLIST.read_text()
+    if args.unloaded:
+        committed(text)
+        args.unloaded.parent.mkdir(parents=True, exist_ok=True)
+        args.unloaded.write_text(text.replace(section(text) + "\n", ""))
+        return 0
+    loads = measure(args.extracted)
     if args.check:
         old = committed(text)
         stale = [f"{net} {old.get(net, 0):.1f} fF committed, {loads[net]:.1f} fF measured" for net in NETS

@@ -5,12 +5,13 @@ xtrimdac vdd vss vbpd trim_en code5 code4 code3 code2 code1 code0 cxa cxb chatri
 xswitch vdd vss trim_en pd inp inm fb out det chatrim_switch
 xdivider out tap vss chatrim_divider
 
-* estimated wire loads between the blocks
-xwinp inp vss cparasitic c=15f
-xwinm inm vss cparasitic c=15f
-xwcxa cxa vss cparasitic c=10f
-xwcxb cxb vss cparasitic c=10f
-xwout out vss cparasitic c=30f
-xwtap tap vss cparasitic c=10f
-xwfb fb vss cparasitic c=5f
+* wire loads between the blocks, measured on the macro's extraction by layout/wire_loads.py
+xwinp inp vss cparasitic c=13.4f
+xwinm inm vss cparasitic c=3.5f
+xwcxa cxa vss cparasitic c=11.7f
+xwcxb cxb vss cparasitic c=11.8f
+xwout out vss cparasitic c=27.2f
+xwtap tap vss cparasitic c=5.6f
+xwfb fb vss cparasitic c=12.4f
+* end of wire loads
 .ends

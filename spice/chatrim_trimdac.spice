@@ -18,13 +18,73 @@ xpi0 bit0_b code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * current sources, one atom is 0.63 ua and one lsb is two atoms
 * w 1u l 4u: moderate inversion at 0.63 ua, atom mismatch near 1 % of its current
-xpu4 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u m=32
-xpu3 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u m=16
-xpu2 unit2 vbpd vdd vdd sg13_lv_pmos w=1u l=4u m=8
-xpu1 unit1 vbpd vdd vdd sg13_lv_pmos w=1u l=4u m=4
-xpu0 unit0 vbpd vdd vdd sg13_lv_pmos w=1u l=4u m=2
-* half lsb, flows into the signed bus only in mission mode so the search result rounds
-xpuh unith vbpd vdd vdd sg13_lv_pmos w=1u l=4u m=1
+* one instance an atom, because a copy made with m shares one mismatch draw
+* half lsb unith, flows into the signed bus only in mission mode so the search result rounds
+* atoms typed out by spice/trimdac_atoms.py
+xpu4_0 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_1 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_2 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_3 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_4 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_5 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_6 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_7 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_8 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_9 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_10 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_11 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_12 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_13 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_14 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_15 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_16 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_17 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_18 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_19 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_20 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_21 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_22 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_23 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_24 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_25 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_26 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_27 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_28 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_29 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_30 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu4_31 unit4 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_0 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_1 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_2 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_3 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_4 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_5 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_6 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_7 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_8 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_9 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_10 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_11 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_12 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_13 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_14 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu3_15 unit3 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu2_0 unit2 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu2_1 unit2 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu2_2 unit2 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu2_3 unit2 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu2_4 unit2 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu2_5 unit2 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu2_6 unit2 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu2_7 unit2 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu1_0 unit1 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu1_1 unit1 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu1_2 unit1 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu1_3 unit1 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu0_0 unit0 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpu0_1 unit0 vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+xpuh unith vbpd vdd vdd sg13_lv_pmos w=1u l=4u
+* end of atoms
 
 * steering, every source always flows either to the signed bus or to vss
 * l 0.5u: keeps off leakage far below one lsb at 85 c

@@ -286,3 +286,36 @@ def test_bias_copy_of_another_length_fails():
             copy["length"] = 1e-6
     with pytest.raises(measure.MeasureError):
         measure.bias_lines(copies, {copy["name"]: 1e-5 for copy in copies}, 1e-5)
+
+
+# extracted blocks
+
+def test_resistor_of_an_extracted_block_joins_its_group(tmp_path):
+    (tmp_path / "run.sp").write_text(
+        "extracted bias\n"
+        ".subckt chatrim_bias vdd vss\n"
+        "x0 vdd vss vss vss sg13_lv_nmos w=1u l=1u\n"
+        "rfloat0 net_1 0 1e15\n"
+        ".ends\n"
+        "xdut vdd 0 chatrim_bias\n"
+        "rsrc vdd 0 1k noisy=0\n")
+    devices = netlist.leaves(*netlist.read_deck(str(tmp_path / "run.sp")))
+    printed = [("onoise_n.xdut.x0.nsg13_lv_nmos", 3e-9), ("onoise_r.xdut.rfloat0", 1e-12),
+               ("onoise_r.xdut.rfloat0_thermal", 1e-12), ("onoise_r.xdut.rfloat0_1overf", 0.0)]
+    totals = {".".join(device["path"]): (measure.noise_group(device), value)
+              for device, value in measure.device_totals(printed, devices)}
+    assert totals["xdut.rfloat0"] == ("bias", 1e-12)
+    assert totals["xdut.x0"] == ("bias", 3e-9)
+    assert "rsrc" not in totals
+
+
+def test_resistor_of_an_extracted_block_without_noise_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(
+        "extracted bias\n"
+        ".subckt chatrim_bias vdd vss\n"
+        "rfloat0 net_1 0 1e15\n"
+        ".ends\n"
+        "xdut vdd 0 chatrim_bias\n")
+    devices = netlist.leaves(*netlist.read_deck(str(tmp_path / "run.sp")))
+    with pytest.raises(measure.MeasureError, match="rfloat0"):
+        measure.device_totals([], devices)
