@@ -3,8 +3,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from drawing import LAYERS, ROOT, Canvas, finish, gdstk, snap, strap_width, write
+from drawing import LAYERS, ROOT, Canvas, finish, gdstk, pcell, read_netlist, snap, strap_width, tie, write
 
+NETLIST = ["spice/chatrim_amp.spice"]
 OUTPUT = ROOT / "build/gds/chatrim_amp.gds"
 TOP = "chatrim_amp"
 EXTERNAL = ["vdd", "vss", "ibias", "pd", "inp", "out", "trim_en", "code5", "code4", "code3", "code2", "code1",
@@ -27,6 +28,7 @@ CLEAR = {"inp": 1.5, "tap": 1.5, "fb": 1.5}
 SIDE_PITCH = 3.0
 MARGIN = 3.0
 PIN_DEPTH = 2.0
+DIODE_PITCH = 3.0
 BOUNDARY = (189, 4)
 
 
@@ -154,6 +156,22 @@ def main():
         canvas.wire("m4", net, True, (lower_y if down else track_y)[net], low, high, width(net))
     for net, x in side_x.items():
         canvas.wire("m4", net, False, x, lower_y[net] - width(net) / 2, track_y[net] + width(net) / 2, width(net))
+    # antenna diodes under their tracks near the right edge, with a substrate tie on the vss track
+    _, devices = read_netlist(NETLIST, TOP)
+    diodes = sorted((device for device in devices.values() if device["model"] == "dantenna"),
+                    key=lambda device: track_y[device["nets"][1]])
+    first = snap(cell_right - PIN_DEPTH - 3.0)
+    for index, device in enumerate(diodes):
+        net, x, y = device["nets"][1], snap(first - index * DIODE_PITCH), track_y[device["nets"][1]]
+        diode = pcell("dantenna", {"w": f"{device['w']:.3f}u", "l": f"{device['l']:.3f}u"})
+        canvas.cell.add(gdstk.Reference(diode, (snap(x - device["w"] / 2), snap(y - device["l"] / 2))))
+        for metal in ("m1", "m2", "m3"):
+            canvas.box(metal, x - 0.3, y - 0.3, x + 0.3, y + 0.3, net)
+    low = snap(first - (len(diodes) - 1) * DIODE_PITCH - 1.0)
+    y = track_y["vss"]
+    tie(canvas, "p", "vss", low, y - 0.3, first + 1.0, y + 0.3)
+    for metal in ("m2", "m3"):
+        canvas.box(metal, low, y - 0.3, first + 1.0, y + 0.3, "vss")
     finish(canvas)
 
     # ports at the right edge, the leaves' labels kept as text

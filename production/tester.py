@@ -252,13 +252,14 @@ def run_deck(part, step, template, logic, fields):
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     start = time.monotonic()
     try:
-        with open(folder / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+        # warnings go to their own file, since ngspice interleaves them with the printed lines
+        with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as errors:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=errors,
                                   stdin=subprocess.DEVNULL, env=environment)
     except OSError as error:
         raise TesterError(f"ngspice could not be started: {error}") from None
     seconds = time.monotonic() - start
-    problems = ngspice_errors((folder / "run.log").read_text(errors="replace"))
+    problems = ngspice_errors("\n".join((folder / name).read_text(errors="replace") for name in ("run.log", "run.err")))
     if done.returncode != 0:
         problems.append(f"exit code {done.returncode}")
     if problems:
@@ -624,12 +625,33 @@ def code_offsets(text):
     return found
 
 
+def code_steps(offsets):
+    """One LSB as the mean step from -31 to +31, the step furthest from it (name, DNL in LSB), and the largest
+    departure from the line through the end codes in LSB. -0 to +0 is a whole step, the half LSB each side."""
+    order = [(1, magnitude) for magnitude in range(FULL_SCALE, -1, -1)] + [(0, magnitude) for magnitude in range(FULL_SCALE + 1)]
+    missing = [code for code in order if code not in offsets]
+    if missing:
+        raise TesterError(f"no offset at sign {missing[0][0]} magnitude {missing[0][1]}")
+    names = [f"{'-' if sign else '+'}{magnitude}" for sign, magnitude in order]
+    values = [offsets[code] for code in order]
+    lsb = (values[-1] - values[0]) / (len(values) - 1)
+    if lsb <= 0:
+        raise TesterError(f"the offset falls from code -{FULL_SCALE} to +{FULL_SCALE} ({lsb:.4g} mV a step)")
+    dnl = [(values[index + 1] - values[index]) / lsb - 1 for index in range(len(values) - 1)]
+    worst = max(range(len(dnl)), key=lambda index: abs(dnl[index]))
+    inl = max(abs(value - values[0] - lsb * index) for index, value in enumerate(values)) / lsb
+    return lsb, f"{names[worst]} to {names[worst + 1]}", dnl[worst], inl
+
+
 def command_codes(part, table_path):
     print(f"offset against code, {part.describe()}")
     folder, said, seconds = run_deck(part, "codes", "codes.sp", TRIM_LOGIC, {})
     offsets = code_offsets((folder / "run.log").read_text(errors="replace"))
     lines = [f"netlist: {said}", f"{'sign':>4}  {'magnitude':>9}  {'offset_mv':>9}"]
     lines += [f"{sign:>4}  {magnitude:>9}  {offsets[(sign, magnitude)]:>9.5g}" for sign, magnitude in sorted(offsets)]
+    lsb, step, dnl, inl = code_steps(offsets)
+    lines += [f"lsb_mv = {lsb:.5g}", f"worst_step = {step}", f"dnl_lsb = {dnl:+.4f}", f"dnl_mv = {dnl * lsb:+.5f}",
+              f"inl_lsb = {inl:.4f}"]
     text = "\n".join(lines) + "\n"
     Path(table_path).parent.mkdir(parents=True, exist_ok=True)
     Path(table_path).write_text(text)

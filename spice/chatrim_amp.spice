@@ -5,6 +5,17 @@ xtrimdac vdd vss vbpd trim_en code5 code4 code3 code2 code1 code0 cxa cxb chatri
 xswitch vdd vss trim_en pd inp inm fb out det chatrim_switch
 xdivider out tap vss chatrim_divider
 
+* antenna diodes at the logic inputs, whose macro wiring reaches only gates until the chip joins a driver
+* w 0.78u l 0.78u: the kit's smallest default, a few fF and picoamps of leakage on a logic line
+xantpd vss pd dantenna w=0.78u l=0.78u
+xanttrim vss trim_en dantenna w=0.78u l=0.78u
+xantcode5 vss code5 dantenna w=0.78u l=0.78u
+xantcode4 vss code4 dantenna w=0.78u l=0.78u
+xantcode3 vss code3 dantenna w=0.78u l=0.78u
+xantcode2 vss code2 dantenna w=0.78u l=0.78u
+xantcode1 vss code1 dantenna w=0.78u l=0.78u
+xantcode0 vss code0 dantenna w=0.78u l=0.78u
+
 * wire loads between the blocks, measured on the macro's extraction by layout/wire_loads.py
 xwinp inp vss cparasitic c=13.4f
 xwinm inm vss cparasitic c=3.5f

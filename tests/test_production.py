@@ -155,3 +155,57 @@ def test_drift_takes_the_larger_excursion_in_either_order(cold, hot):
     line = tester.drift_table([row], [-40.0, 27.0, 85.0], 27.0).splitlines()[1].split()
     assert float(line[-3]) == pytest.approx(0.35)
     assert float(line[-2]) == pytest.approx(2.5)
+
+
+# code steps
+
+def linear_codes(lsb=0.5):
+    """Offsets of an ideal DAC: -31.5 to +31.5 LSB, the half LSB at each zero code."""
+    offsets = {(1, magnitude): -(magnitude + 0.5) * lsb for magnitude in range(32)}
+    offsets.update({(0, magnitude): (magnitude + 0.5) * lsb for magnitude in range(32)})
+    return offsets
+
+
+def test_code_steps_of_a_linear_dac():
+    lsb, _, dnl, inl = tester.code_steps(linear_codes(0.5))
+    assert lsb == pytest.approx(0.5)
+    assert dnl == pytest.approx(0.0, abs=1e-12)
+    assert inl == pytest.approx(0.0, abs=1e-12)
+
+
+def test_code_steps_find_the_wide_step():
+    offsets = linear_codes(0.5)
+    for magnitude in range(16, 32):
+        offsets[(0, magnitude)] += 0.25
+    lsb, step, dnl, _ = tester.code_steps(offsets)
+    assert step == "+15 to +16"
+    # the wide step takes half an LSB more, and the mean step grows by 0.25 / 63
+    assert dnl == pytest.approx(0.5 * 0.5 / lsb - 0.25 / 63 / lsb, rel=1e-6)
+    assert dnl > 0
+
+
+@pytest.mark.parametrize("first, second", [(0.1, -0.2), (-0.2, 0.1)])
+def test_code_steps_pick_the_worst_in_either_order(first, second):
+    offsets = linear_codes(0.5)
+    for magnitude in range(8, 32):
+        offsets[(1, magnitude)] -= first
+    for magnitude in range(20, 32):
+        offsets[(0, magnitude)] += second
+    _, step, dnl, _ = tester.code_steps(offsets)
+    worst = "-7 to -8" if abs(first) > abs(second) else "+19 to +20"
+    # the order runs from -31 upwards, so the step at -8 to -7 is named the other way round
+    assert step == {"-7 to -8": "-8 to -7", "+19 to +20": "+19 to +20"}[worst]
+    assert abs(dnl) == pytest.approx(max(abs(first), abs(second)) / 0.5, rel=0.05)
+
+
+def test_code_steps_missing_code_fails():
+    offsets = linear_codes()
+    del offsets[(0, 17)]
+    with pytest.raises(tester.TesterError, match="magnitude 17"):
+        tester.code_steps(offsets)
+
+
+def test_code_steps_reversed_sign_fails():
+    offsets = {code: -value for code, value in linear_codes().items()}
+    with pytest.raises(tester.TesterError, match="falls"):
+        tester.code_steps(offsets)
