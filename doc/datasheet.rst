@@ -217,6 +217,38 @@ Every target exits with 2 on an ngspice error, a missing or unreadable table, or
 Layout
 ------
 
+.. image:: chatrim_amp_layout.png
+
+The amplifier is delivered as the macro chatrim_amp, 242.1 um by 293.8 um (71,130 um2), with its GDS and LEF. The four leaves sit in a row above the core and are joined by Metal4 tracks and Metal3 stubs in the channel between, and the switch lies straight above the core's inm pin. The blocks take 33,138 um2 of the outline.
+
+================ ========== ========== ============
+Cell             Width      Height     Area
+================ ========== ========== ============
+chatrim_core     158.5 um   146.3 um   23,182 um2
+chatrim_bias     43.8 um    64.5 um    2,828 um2
+chatrim_trimdac  51.4 um    89.6 um    4,605 um2
+chatrim_switch   28.5 um    14.7 um    418 um2
+chatrim_divider  77.4 um    27.2 um    2,105 um2
+================ ========== ========== ============
+
+Every pin is on Metal4 at the right edge, 2 um deep, at the heights below (from the macro's lower edge). Signal pins are 0.5 um wide, out 0.6 um, and vdd and vss 1.5 um.
+
+=================== ================================
+Pin                 Height
+=================== ================================
+inp                 166.8 um
+out                 170.6 um
+vdd, vss            172.2 um, 174.3 um
+tap, fb             177.4 um, 181.5 um
+det, trim_en        184.1 um, 185.2 um
+code0 to code5      186.3 to 191.8 um, 1.1 um apart
+ibias, pd           194.0 um, 195.1 um
+=================== ================================
+
+pd, trim_en and code5 to code0 each carry an antenna diode (dantenna, 0.78 um square) inside the macro. The LEF blocks Metal1 to TopMetal1 over the macro, and TopMetal2 is free for the chip's routing.
+
+The macro carries no metal fill, and the chip's fill must keep off its outline on every layer from Activ to TopMetal1. The input pair, the mirror, the DAC array, the bias copies and the divider all rely on matching, Cc and Cf on known capacitance, and the channel carries inp, inm, tap and fb. The kit's density rules (35 % over the chip, 25 % in every 800 um window) are met by the chip's fill around the macro.
+
 .. image:: chatrim_core_layout.png
 
 The core is 158.5 um by 146.3 um. The input pair, the bottom mirror pair, the NMOS cascodes and the fold sources are drawn about common centres, and Cc (52 um square) sits at the top right above the load.

@@ -245,3 +245,28 @@ Antenna ratio on pd
 -------------------
 
 The first drawing of the bias block failed the kit's antenna rule Ant.b on pd, at a cumulative ratio near 255 against 200. The gates on pd (about 0.7 um2) have no diffusion on the net inside the block, and the reference's series switch reached the pd trunk only through a Metal4 link, so the Metal4 area counted against those gates during manufacture. The switch now sits on the pd Metal3 trunk with the power-down inverter's PMOS beside it, so every pd gate is joined below Metal4, and the antenna deck finds nothing.
+
+DAC weights that moved as one
+-----------------------------
+
+Each binary weight of the trim DAC was one instance with m (m=32 down to m=2). A copy made with m takes one mismatch draw, so in every sample all atoms of a weight moved together, and the 32-atom weight erred as much as a single atom. The atoms are now 63 separate instances typed out by spice/trimdac_atoms.py, and four atoms of one weight run alone with the kit's mismatch library gave four different currents (-180.6, -179.3, -185.2 and -175.1 nA at seed 3). Pretrim and trim with 20 samples moved by no more than 0.07 mV at tt and ss_cold, because the core's own mismatch dominates the offset.
+
+Well ties inside the DAC array
+------------------------------
+
+The first drawing of the DAC array put its only n-well ties in the ring around the well, and the middle atoms lay more than 20 um from them. Each pair of atoms now shares a source column with an n-well tie under it.
+
+Wire loads in the macro's netlist
+---------------------------------
+
+The wire loads of spice/chatrim_amp.spice are cparasitic elements, which no layout can contain, so signoff's LVS of the drawn macro refused the netlist (the schematic holds ideal elements). The loads stand in for the wiring only in runs where the macro is not extracted. `make layout` therefore writes build/spice/chatrim_amp.spice, the same netlist without its wire-load section, and signoff/chatrim_amp.toml compares the macro with that, while its benches simulate the macro's own extraction.
+
+No-fill markers in the macro
+----------------------------
+
+The macro first drew the kit's no-fill markers (datatype 23) over its outline, so that the chip's filler would leave it out. On Activ and GatPoly, Magic read them as device layers and LVS failed. On the metals alone LVS matched, but the extracted capacitance of inp in the macro fell from 124 fF to 57 fF against 108 fF in the blocks alone, so the markers changed what the rows would be judged on. The macro now draws no markers, and the fill keep-out is stated for the chip (README, Layout).
+
+Antenna ratio on the macro's logic inputs
+-----------------------------------------
+
+Every block passed the kit's antenna deck alone, but the macro failed Ant.b on Metal3 to TopMetal2 at the code inverters of the DAC, the switch's gates on trim_en and pd, and the core's pd gate. The Metal4 tracks of these inputs run up to 240 um to the right edge and meet only gates inside the macro, because their drivers are in the chip. One 0.78 um dantenna diode on each of pd, trim_en and code5 to code0, under its track beside a substrate tie, cleared every item.

@@ -20,8 +20,9 @@ TRACKS = ["cxb", "cxa", "vbpc", "vbp", "inp", "vbpl", "out", "vdd", "vss", "tap"
           "code0", "code1", "code2", "code3", "code4", "code5", "vbpd", "ibias", "pd", "vbpfc", "vbpf"]
 DOWN = ["vss", "pd", "vbpfc", "vbpf"]
 
-# supply currents in uA, for the rails' widths
-CURRENT = {"vdd": 700, "vss": 700}
+# currents in uA, for the widths of the rails and of out, which also feeds the divider and the load
+CURRENT = {"vdd": 700, "vss": 700, "out": 300}
+SUPPLIES = ("vdd", "vss")
 SPACE = 0.6
 # feedback and input nets kept further from their neighbours, since every fF on them loads the tap
 CLEAR = {"inp": 1.5, "tap": 1.5, "fb": 1.5}
@@ -33,7 +34,7 @@ BOUNDARY = (189, 4)
 
 
 def width(net):
-    return strap_width(CURRENT.get(net, 0), 1.5 if net in CURRENT else 0.5)
+    return strap_width(CURRENT.get(net, 0), 1.5 if net in SUPPLIES else 0.5)
 
 
 def load(folder, name):

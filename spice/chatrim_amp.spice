@@ -17,12 +17,12 @@ xantcode1 vss code1 dantenna w=0.78u l=0.78u
 xantcode0 vss code0 dantenna w=0.78u l=0.78u
 
 * wire loads between the blocks, measured on the macro's extraction by layout/wire_loads.py
-xwinp inp vss cparasitic c=13.4f
+xwinp inp vss cparasitic c=13.5f
 xwinm inm vss cparasitic c=3.5f
-xwcxa cxa vss cparasitic c=11.7f
+xwcxa cxa vss cparasitic c=11.8f
 xwcxb cxb vss cparasitic c=11.8f
-xwout out vss cparasitic c=27.2f
+xwout out vss cparasitic c=27.5f
 xwtap tap vss cparasitic c=5.6f
-xwfb fb vss cparasitic c=12.4f
+xwfb fb vss cparasitic c=12.5f
 * end of wire loads
 .ends

@@ -72,10 +72,10 @@ The project needs the machine's ngspice 45, Icarus Verilog 13, the IHP SG13G2 ki
 
 ```
 make main    # the whole circuit at tt with the trim logic: power-up, search, mission mode at 0.05, 0.125 and 0.2 V
-make test    # the core's layout, pytest, the own rule check, then signoff run on every configuration in signoff/
+make test    # every block's layout and the macro, pytest, the own rule and antenna checks, then signoff run on every configuration in signoff/
 ```
 
-`make main` prints the trim code, the input offset at the pins in mission mode, and the output at each of the three inputs. `make test` builds the co-simulation image of the trim logic (`make rtl`) and the core's GDS (`make layout`) first. `make kit-rules` measures LU.b and the wide-metal spacing rules on the drawn core, `make crossings` runs the short benches at the crossings of the ranges and rewrites doc/crossings.rst, and `make sizing` regenerates the gm/ID tables in `sizing/tables`.
+`make main` prints the trim code, the input offset at the pins in mission mode, and the output at each of the three inputs. `make test` builds the co-simulation image of the trim logic (`make rtl`), every block's GDS, the macro and its LEF (`make layout`) first. It runs signoff/chatrim.toml beside the other six configurations, which run one after another, and prints each log in turn. `make kit-rules` measures LU.b and the wide-metal spacing rules on every drawn cell, `make antenna` runs the kit's antenna deck on each, `make wire-loads` measures the wiring between the blocks on the macro's extraction and writes it into spice/chatrim_amp.spice (`make wire-loads-check`, part of `make test`, fails when the committed loads are out of date), `make crossings` runs the short benches at the crossings of the ranges and rewrites doc/crossings.rst, and `make sizing` regenerates the gm/ID tables in `sizing/tables`.
 
 | Target | Action |
 |---|---|
@@ -96,9 +96,11 @@ make test    # the core's layout, pytest, the own rule check, then signoff run o
 | trim DAC | spice/chatrim_trimdac.spice | binary sources of 2 to 32 atoms (one LSB is two atoms of 0.63 uA), a one-atom half LSB in mission mode, NMOS steering sized with each weight |
 | switch | spice/chatrim_switch.spice | three transmission gates, the mode inverter, the detector park devices, the inverter pair and the power-down switch on out |
 | divider | spice/chatrim_divider.spice | eight 1 kOhm rppd units, six above the tap and two below, and a 1.0 pF MIM across the top leg that balances the tap's load |
-| amplifier | spice/chatrim_amp.spice | the blocks with estimated wire loads between them, tap and fb as ports |
+| amplifier | spice/chatrim_amp.spice | the blocks, antenna diodes at the logic inputs, and the wire loads between the blocks measured on the macro's extraction, tap and fb as ports |
 | top | spice/chatrim.spice | chatrim_amp with fb tied to tap |
-| core layout | layout/chatrim_core.py | gdstk script that draws chatrim_core from the netlist's sizes |
+| layout | layout/chatrim_*.py | one gdstk script a block and one for the macro, each drawing from its netlist's sizes with the steps of layout/drawing.py |
+| LEF and wire loads | layout/lef.py, layout/wire_loads.py | the macro's LEF from its GDS, and the wire loads from the extractions |
+| DAC atoms | spice/trimdac_atoms.py | types out the 63 atom instances of spice/chatrim_trimdac.spice |
 | trim logic | rtl/chatrim_trim.sv | search, code register, fuse multiplexer (see rtl/README.rst) |
 | logic benches | benches/logic/ | self-checking testbench around a model of the amplifier and detector, reset test |
 | flow | flow/ | OpenROAD-flow-scripts configuration, constraints and the script that times the routed block |
@@ -107,11 +109,54 @@ make test    # the core's layout, pytest, the own rule check, then signoff run o
 
 ## Layout
 
+Every block is drawn by its own gdstk script under `layout/`, which reads each width, length, finger count and capacitor size from the block's netlist and imports the drawing steps (the canvas that keeps each shape's net, rows of fingers with their dummies and tracks, ties, wells and the kit's PCells through KLayout's Python) from `layout/drawing.py`. Each leaf brings every port down to its lower edge as a labelled Metal3 trunk. `make layout` writes every GDS under build/gds and the macro's LEF under build/lef, and `make layout-png` renders the pictures below.
+
 The core is drawn by `layout/chatrim_core.py`, which reads every width, length and finger count and the size of Cc from the three core netlists, draws the transistors and wiring with gdstk, and takes the MIM from the kit's PCell through KLayout's Python. It writes build/gds/chatrim_core.gds, 158.5 um by 146.3 um (23,182 um2). The input pair is an ABAB/BABA array over two rows beside the tail, and the bottom mirror pair is an ABBA/BAAB array over two rows centred under the pair, so that cxa and cxb run down its middle. The NMOS cascodes, the fold cascodes and the fold sources are ABBA rows, and the load sits above the fold sources in their well. Every row ends in dummies tied to its rail, p+ tie strips run between the NMOS rows and split each two-row array, and a tie ring surrounds each n-well. Cc sits at the top right above the load, with its bottom plate on cxb. The power-down switch of n1 sits above the driver, with its drain on the driver's gate line. Trunks are sized for their branch currents at 0.5 mA/um. Every port is labelled on Metal3 at the cell's edge, and n1, a and tail carry labels for the benches' probes. `make layout-png` renders the picture below.
 
-![layout of chatrim_core](doc/chatrim_core_layout.png)
+The bias block keeps the reference and the NMOS copies on ngate in one interdigitated row with dummies at both ends (xnload, xntail, xnfold, xnref, xndac, xnload, xnload), so that each copy sees the reference's surroundings, with the cascode rows above it and the PMOS diodes in one n-well above those. The rppd that sets the cascode line runs straight up the right edge. The trim DAC draws its 63 atoms and one spare dummy in an 8 by 8 array inside a ring of 36 dummies. The 32-atom weight takes a checkerboard, the 16, 8 and 4-atom weights sit in pairs mirrored through the centre, and the two LSB atoms and the half-LSB atom sit at the centre, so every weight's centroid lies at or within half a pitch of the array's centre. The steering switches and the code inverters sit below the array, with cxa and cxb side by side. The switch places the mission gate (xmn1) beside the inm pin, with inm on its eight inner drain columns. The divider draws its ten rppd units in one row (dummy, xr1, xr2, xr3, xr8, xr7, xr6, xr5, xr4, dummy), so the lower leg sits at the centre, with Cf to the right and tap kept along the lower edge, away from out.
 
-`layout/kit_rules.py` measures two of the kit's rules on the GDS: LU.b (every point of N+ active outside an n-well within 20 um of a substrate tie) and the wide-metal spacing rules of Metal1 to Metal5 and TopMetal2. The core's worst LU.b distance is 14.8 um, and no spacing rule is violated. It is stricter than the kit's deck on both rules, which is why the planted layout fault (the tie strip between the NMOS cascodes and the mirror left out, 27.8 um) is caught by it and not by the kit's DRC.
+| Cell | Width | Height | Area |
+|---|---|---|---|
+| chatrim_core | 158.5 um | 146.3 um | 23,182 um2 |
+| chatrim_bias | 43.8 um | 64.5 um | 2,828 um2 |
+| chatrim_trimdac | 51.4 um | 89.6 um | 4,605 um2 |
+| chatrim_switch | 28.5 um | 14.7 um | 418 um2 |
+| chatrim_divider | 77.4 um | 27.2 um | 2,105 um2 |
+| chatrim_amp | 242.1 um | 293.8 um | 71,130 um2 |
+
+`layout/chatrim_amp.py` places the four leaves in a row above the core and joins them with straps in a channel between. Each net has one Metal4 track across the channel, reached by Metal3 stubs from the leaves' pins above and the core's pins below, and a column on the left takes vss, pd, vbpf and vbpfc down to the core's lower edge. The switch is placed so that its inm pin lies straight above the core's, so inm crosses the channel as one Metal3 wire. inp, tap and fb keep 1.5 um more space to their neighbours. The supply rails are 1.5 um wide and out is 0.6 um, both sized at 0.5 mA/um for the current they carry. Every port is a pin on Metal4 at the right edge. The logic inputs that reach only gates inside the macro (pd, trim_en, code5 to code0) each carry one of the kit's antenna diodes (dantenna, 0.78 um square) under its track, beside a substrate tie. `layout/lef.py` writes the LEF from the GDS: CLASS BLOCK, the size, every pin with its use and direction, and one obstruction over each metal's extent, which on Metal4 stops at the pins.
+
+![layout of chatrim_amp](doc/chatrim_amp_layout.png) ![layout of chatrim_core](doc/chatrim_core_layout.png)
+
+| Pin | Side | Layer | Width | y |
+|---|---|---|---|---|
+| inp | right | Metal4 | 0.5 um | 166.8 um |
+| out | right | Metal4 | 0.6 um | 170.6 um |
+| vdd | right | Metal4 | 1.5 um | 172.2 um |
+| vss | right | Metal4 | 1.5 um | 174.3 um |
+| tap | right | Metal4 | 0.5 um | 177.4 um |
+| fb | right | Metal4 | 0.5 um | 181.5 um |
+| det | right | Metal4 | 0.5 um | 184.1 um |
+| trim_en | right | Metal4 | 0.5 um | 185.2 um |
+| code0 to code5 | right | Metal4 | 0.5 um | 186.3 to 191.8 um, 1.1 um apart |
+| ibias | right | Metal4 | 0.5 um | 194.0 um |
+| pd | right | Metal4 | 0.5 um | 195.1 um |
+
+The wiring between the blocks is measured by `make wire-loads`, which extracts the macro and each block and writes the difference on each net into spice/chatrim_amp.spice as a wire load. Every row of signoff/chatrim.toml runs with each block extracted and these loads between them, and signoff/chatrim_amp.toml judges the phase margin once on the whole macro's extraction.
+
+| Net | Wiring between the blocks |
+|---|---|
+| inp | 13.5 fF |
+| inm | 3.5 fF |
+| cxa | 11.8 fF |
+| cxb | 11.8 fF |
+| out | 27.5 fF |
+| tap | 5.6 fF |
+| fb | 12.5 fF |
+
+The macro carries no metal fill. The kit's density rules are global (35 % of every metal over the chip) and local over 800 um windows (25 %), so they are met once, on the chip, by the kit's filler. The chip must keep its fill off the macro's outline (prBoundary, 189/4) on every layer from Activ to TopMetal1: the core's input pair, mirror and Cc, the DAC's array, the bias copies and the divider with Cf all depend on matching or on a known capacitance, and the channel carries inp, inm, tap and fb. The macro draws no no-fill markers itself, because Magic reads the kit's marker layers (datatype 23) as drawn layers: on Activ and GatPoly they fail LVS, and on the metals they cut the extracted capacitance of inp from 124 fF to 57 fF. TopMetal2 is free over the macro.
+
+`layout/kit_rules.py` measures two of the kit's rules on every drawn cell and on the macro: LU.b (every point of N+ active outside an n-well within 20 um of a substrate tie) and the wide-metal spacing rules of Metal1 to Metal5 and TopMetal2. The worst LU.b distances are 14.8 um in the core, 4.3 um in the bias block, 9.4 um in the DAC, 4.5 um in the switch and 16.5 um in the macro (at the antenna diodes), and no spacing rule is violated. The divider holds no N+ active, so it runs with `--passive`, which reports LU.b as none and fails if N+ active is found. The check is stricter than the kit's deck on both rules, which is why the planted layout fault of the core (the tie strip between the NMOS cascodes and the mirror left out, 27.8 um) is caught by it and not by the kit's DRC. The planted fault of the divider draws Cf at 22 um square against the netlist's 26 um, which LVS refuses. signoff runs no antenna check, so `make antenna` runs the kit's KLayout antenna deck on all six cells, and it finds nothing.
 
 ## Ports
 
