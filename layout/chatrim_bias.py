@@ -2,7 +2,7 @@
 import re
 
 from drawing import (
-    BAR, GATE_TRACK, PITCH_EXTRA, RAIL_WIDTH, ROOT, TRUNK_WIDTH, Canvas, build, finish, gdstk, height, pads,
+    BAR, GATE_TRACK, PITCH_EXTRA, RAIL_WIDTH, ROOT, TRUNK_WIDTH, Canvas, build, finger, finish, gdstk, height, pads,
     pcell, place_rows, read_netlist, snap, strap_width, tie, well, width_of, write,
 )
 
@@ -91,23 +91,9 @@ def single(canvas, device, x, y, kind, source_to, drain_to, gate_to):
     """One narrow finger, drain column at x. Its source and drain columns drop to the heights
     given, below the diffusion, and its gate rises from a contact above it to gate_to."""
     drain, gate, source = device["nets"][:3]
-    width, length = snap(device["w"]), device["l"]
-    top = y + width
-    source_x = x + length + PITCH_EXTRA
-    canvas.box("activ", x - 0.15, y, source_x + 0.15, top)
-    if kind == "p":
-        canvas.box("psd", x - 0.45, y - 0.30, source_x + 0.45, top + 0.30)
-    for column in (x, source_x):
-        canvas.contacts(column - 0.15, y, column + 0.15, top)
+    source_x, centre, top = finger(canvas, kind, x, y, snap(device["w"]), device["l"], gate)
     canvas.box("m1", x - 0.13, drain_to - 0.15, x + 0.13, top, drain)
     canvas.box("m1", source_x - 0.13, source_to - 0.15, source_x + 0.13, top, source)
-
-    left, centre = x + 0.19, x + 0.19 + length / 2
-    widen = max(0.0, (0.30 - length) / 2)
-    canvas.box("poly", left, y - 0.18, left + length, top + BAR[1])
-    canvas.box("poly", left - widen, top + BAR[0], left + length + widen, top + BAR[1])
-    canvas.square("cont", centre, top + (BAR[0] + BAR[1]) / 2, 0.16)
-    canvas.box("m1", centre - 0.18, top + 0.45, centre + 0.18, top + 0.71, gate)
     canvas.box("m1", centre - 0.13, top + 0.45, centre + 0.13, gate_to + 0.15, gate)
     return source_x
 

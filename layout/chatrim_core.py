@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 from drawing import (
-    GATE_TRACK, PITCH_EXTRA, BAR, RAIL_WIDTH, ROOT, TRUNK_WIDTH, Canvas, abba_rows, build, finish, gdstk, height_of,
+    GATE_TRACK, RAIL_WIDTH, ROOT, TRUNK_WIDTH, Canvas, abba_rows, build, finger, finish, gdstk, height_of,
     pads, pair_rows, pcell, place_rows, read_netlist, snap, split_rows, stack_rows, strap_width, tie, well,
     width_of, within, write,
 )
@@ -24,20 +24,7 @@ def switch(canvas, device, x, y, drain_low, strap_to):
     The drain column runs down to drain_low and a Metal2 strap below the diffusion takes the source
     across to the trunk at strap_to. Returns the gate contact's x and the top of its Metal2 pad."""
     drain, gate, source = device["nets"][:3]
-    width, length = snap(device["w"]), device["l"]
-    top = y + width
-    source_x = x + length + PITCH_EXTRA
-    canvas.box("activ", x - 0.15, y, source_x + 0.15, top)
-    for column in (x, source_x):
-        canvas.contacts(column - 0.15, y, column + 0.15, top)
-
-    # gate with its contact above the diffusion
-    left, centre = x + 0.19, x + 0.19 + length / 2
-    widen = max(0.0, (0.30 - length) / 2)
-    canvas.box("poly", left, y - 0.18, left + length, top + BAR[1])
-    canvas.box("poly", left - widen, top + BAR[0], left + length + widen, top + BAR[1])
-    canvas.square("cont", centre, top + (BAR[0] + BAR[1]) / 2, 0.16)
-    canvas.box("m1", centre - 0.18, top + 0.45, centre + 0.18, top + 0.71, gate)
+    source_x, centre, top = finger(canvas, "n", x, y, snap(device["w"]), device["l"], gate)
     canvas.box("m2", centre - 0.25, top + 0.33, centre + 0.25, top + 0.83, gate)
 
     # drain down, source across

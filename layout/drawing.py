@@ -460,6 +460,28 @@ def place_rows(canvas, rows, x0, y0, trunks, sides=(), down=None, up=None):
         y += height(row) + ROW_GAP
 
 
+# single fingers
+
+def finger(canvas, kind, x, y, width, length, gate):
+    """One finger too narrow for tracks over its diffusion, drain column at x, diffusion from y, with its
+    gate contact and Metal1 pad above the diffusion. Returns the source column's x, the gate's centre
+    and the diffusion's top."""
+    top = y + width
+    source_x = x + length + PITCH_EXTRA
+    canvas.box("activ", x - 0.15, y, source_x + 0.15, top)
+    if kind == "p":
+        canvas.box("psd", x - 0.45, y - 0.30, source_x + 0.45, top + 0.30)
+    for column in (x, source_x):
+        canvas.contacts(column - 0.15, y, column + 0.15, top)
+    left, centre = x + 0.19, x + 0.19 + length / 2
+    widen = max(0.0, (0.30 - length) / 2)
+    canvas.box("poly", left, y - 0.18, left + length, top + BAR[1])
+    canvas.box("poly", left - widen, top + BAR[0], left + length + widen, top + BAR[1])
+    canvas.square("cont", centre, top + (BAR[0] + BAR[1]) / 2, 0.16)
+    canvas.box("m1", centre - 0.18, top + 0.45, centre + 0.18, top + 0.71, gate)
+    return source_x, centre, top
+
+
 # ties
 
 def tie(canvas, kind, net, x0, y0, x1, y1, metal=None):
