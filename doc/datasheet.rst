@@ -245,7 +245,7 @@ code0 to code5      186.3 to 191.8 um, 1.1 um apart
 ibias, pd           194.0 um, 195.1 um
 =================== ================================
 
-pd, trim_en and code5 to code0 each carry an antenna diode (dantenna, 0.78 um square) inside the macro. The LEF blocks Metal1 to TopMetal1 over the macro, and TopMetal2 is free for the chip's routing.
+pd, trim_en and code5 to code0 each carry an antenna tie inside the macro, an NMOS held off whose drain adds about 1 fF and well under a nanoamp of leakage to the line. The LEF blocks Metal1 to TopMetal1 over the macro, and TopMetal2 is free for the chip's routing.
 
 The macro carries no metal fill, and the chip's fill must keep off its outline on every layer from Activ to TopMetal1. The input pair, the mirror, the DAC array, the bias copies and the divider all rely on matching, Cc and Cf on known capacitance, and the channel carries inp, inm, tap and fb. The kit's density rules (35 % over the chip, 25 % in every 800 um window) are met by the chip's fill around the macro.
 

@@ -3,7 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from drawing import LAYERS, ROOT, Canvas, finish, gdstk, pcell, read_netlist, snap, strap_width, tie, write
+from drawing import LAYERS, ROOT, Canvas, finger, finish, gdstk, read_netlist, snap, strap_width, tie, write
 
 NETLIST = ["spice/chatrim_amp.spice"]
 OUTPUT = ROOT / "build/gds/chatrim_amp.gds"
@@ -29,7 +29,7 @@ CLEAR = {"inp": 1.5, "tap": 1.5, "fb": 1.5}
 SIDE_PITCH = 3.0
 MARGIN = 3.0
 PIN_DEPTH = 2.0
-DIODE_PITCH = 3.0
+TIE_PITCH = 3.0
 BOUNDARY = (189, 4)
 
 
@@ -157,22 +157,26 @@ def main():
         canvas.wire("m4", net, True, (lower_y if down else track_y)[net], low, high, width(net))
     for net, x in side_x.items():
         canvas.wire("m4", net, False, x, lower_y[net] - width(net) / 2, track_y[net] + width(net) / 2, width(net))
-    # antenna diodes under their tracks near the right edge, with a substrate tie on the vss track
+    # antenna ties under their tracks near the right edge: each drain joins its track through a stack,
+    # and source and gate drop on Metal2 to the vss track, where a substrate tie runs under them
     _, devices = read_netlist(NETLIST, TOP)
-    diodes = sorted((device for device in devices.values() if device["model"] == "dantenna"),
-                    key=lambda device: track_y[device["nets"][1]])
-    first = snap(cell_right - PIN_DEPTH - 3.0)
-    for index, device in enumerate(diodes):
-        net, x, y = device["nets"][1], snap(first - index * DIODE_PITCH), track_y[device["nets"][1]]
-        diode = pcell("dantenna", {"w": f"{device['w']:.3f}u", "l": f"{device['l']:.3f}u"})
-        canvas.cell.add(gdstk.Reference(diode, (snap(x - device["w"] / 2), snap(y - device["l"] / 2))))
+    ties = sorted((device for device in devices.values() if device["nets"][1:] == ["vss", "vss", "vss"]
+                   and device["model"] == "sg13_lv_nmos"), key=lambda device: track_y[device["nets"][0]])
+    first = snap(cell_right - PIN_DEPTH - 4.0)
+    vss_y = track_y["vss"]
+    for index, device in enumerate(ties):
+        net, x, y = device["nets"][0], snap(first - index * TIE_PITCH), track_y[device["nets"][0]]
+        source_x, centre, top = finger(canvas, "n", x, snap(y - device["w"] / 2), snap(device["w"]), device["l"], "vss")
+        canvas.box("m1", x - 0.13, y - device["w"] / 2, x + 0.13, top, net)
         for metal in ("m1", "m2", "m3"):
             canvas.box(metal, x - 0.3, y - 0.3, x + 0.3, y + 0.3, net)
-    low = snap(first - (len(diodes) - 1) * DIODE_PITCH - 1.0)
-    y = track_y["vss"]
-    tie(canvas, "p", "vss", low, y - 0.3, first + 1.0, y + 0.3)
+        canvas.box("m1", source_x - 0.13, y - device["w"] / 2, source_x + 0.13, top + 0.71, "vss")
+        canvas.box("m1", centre - 0.18, top + 0.45, source_x + 0.13, top + 0.71, "vss")
+        canvas.box("m2", source_x - 0.13, vss_y - 0.3, source_x + 0.13, top + 0.71, "vss")
+    low = snap(first - (len(ties) - 1) * TIE_PITCH - 1.0)
+    tie(canvas, "p", "vss", low, vss_y - 0.3, first + 2.0, vss_y + 0.3)
     for metal in ("m2", "m3"):
-        canvas.box(metal, low, y - 0.3, first + 1.0, y + 0.3, "vss")
+        canvas.box(metal, low, vss_y - 0.3, first + 2.0, vss_y + 0.3, "vss")
     finish(canvas)
 
     # ports at the right edge, the leaves' labels kept as text

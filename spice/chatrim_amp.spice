@@ -5,16 +5,17 @@ xtrimdac vdd vss vbpd trim_en code5 code4 code3 code2 code1 code0 cxa cxb chatri
 xswitch vdd vss trim_en pd inp inm fb out det chatrim_switch
 xdivider out tap vss chatrim_divider
 
-* antenna diodes at the logic inputs, whose macro wiring reaches only gates until the chip joins a driver
-* w 0.78u l 0.78u: the kit's smallest default, a few fF and picoamps of leakage on a logic line
-xantpd vss pd dantenna w=0.78u l=0.78u
-xanttrim vss trim_en dantenna w=0.78u l=0.78u
-xantcode5 vss code5 dantenna w=0.78u l=0.78u
-xantcode4 vss code4 dantenna w=0.78u l=0.78u
-xantcode3 vss code3 dantenna w=0.78u l=0.78u
-xantcode2 vss code2 dantenna w=0.78u l=0.78u
-xantcode1 vss code1 dantenna w=0.78u l=0.78u
-xantcode0 vss code0 dantenna w=0.78u l=0.78u
+* antenna ties at the logic inputs, whose macro wiring reaches only gates until the chip joins a driver:
+* each drain is the diffusion that the antenna rule asks for, with the gate held off
+* w 1u l 0.5u: 0.34 um2 of drain, over the rule's 0.16 um2, and a long channel for little leakage
+xantpd pd vss vss vss sg13_lv_nmos w=1u l=0.5u
+xanttrim trim_en vss vss vss sg13_lv_nmos w=1u l=0.5u
+xantcode5 code5 vss vss vss sg13_lv_nmos w=1u l=0.5u
+xantcode4 code4 vss vss vss sg13_lv_nmos w=1u l=0.5u
+xantcode3 code3 vss vss vss sg13_lv_nmos w=1u l=0.5u
+xantcode2 code2 vss vss vss sg13_lv_nmos w=1u l=0.5u
+xantcode1 code1 vss vss vss sg13_lv_nmos w=1u l=0.5u
+xantcode0 code0 vss vss vss sg13_lv_nmos w=1u l=0.5u
 
 * wire loads between the blocks, measured on the macro's extraction by layout/wire_loads.py
 xwinp inp vss cparasitic c=13.5f

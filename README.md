@@ -96,7 +96,7 @@ make test    # every block's layout and the macro, pytest, the own rule and ante
 | trim DAC | spice/chatrim_trimdac.spice | binary sources of 2 to 32 atoms (one LSB is two atoms of 0.63 uA), a one-atom half LSB in mission mode, NMOS steering sized with each weight |
 | switch | spice/chatrim_switch.spice | three transmission gates, the mode inverter, the detector park devices, the inverter pair and the power-down switch on out |
 | divider | spice/chatrim_divider.spice | eight 1 kOhm rppd units, six above the tap and two below, and a 1.0 pF MIM across the top leg that balances the tap's load |
-| amplifier | spice/chatrim_amp.spice | the blocks, antenna diodes at the logic inputs, and the wire loads between the blocks measured on the macro's extraction, tap and fb as ports |
+| amplifier | spice/chatrim_amp.spice | the blocks, antenna ties at the logic inputs, and the wire loads between the blocks measured on the macro's extraction, tap and fb as ports |
 | top | spice/chatrim.spice | chatrim_amp with fb tied to tap |
 | layout | layout/chatrim_*.py | one gdstk script a block and one for the macro, each drawing from its netlist's sizes with the steps of layout/drawing.py |
 | LEF and wire loads | layout/lef.py, layout/wire_loads.py | the macro's LEF from its GDS, and the wire loads from the extractions |
@@ -124,7 +124,7 @@ The bias block keeps the reference and the NMOS copies on ngate in one interdigi
 | chatrim_divider | 77.4 um | 27.2 um | 2,105 um2 |
 | chatrim_amp | 242.1 um | 293.8 um | 71,130 um2 |
 
-`layout/chatrim_amp.py` places the four leaves in a row above the core and joins them with straps in a channel between. Each net has one Metal4 track across the channel, reached by Metal3 stubs from the leaves' pins above and the core's pins below, and a column on the left takes vss, pd, vbpf and vbpfc down to the core's lower edge. The switch is placed so that its inm pin lies straight above the core's, so inm crosses the channel as one Metal3 wire. inp, tap and fb keep 1.5 um more space to their neighbours. The supply rails are 1.5 um wide and out is 0.6 um, both sized at 0.5 mA/um for the current they carry. Every port is a pin on Metal4 at the right edge. The logic inputs that reach only gates inside the macro (pd, trim_en, code5 to code0) each carry one of the kit's antenna diodes (dantenna, 0.78 um square) under its track, beside a substrate tie. `layout/lef.py` writes the LEF from the GDS: CLASS BLOCK, the size, every pin with its use and direction, and one obstruction over each metal's extent, which on Metal4 stops at the pins.
+`layout/chatrim_amp.py` places the four leaves in a row above the core and joins them with straps in a channel between. Each net has one Metal4 track across the channel, reached by Metal3 stubs from the leaves' pins above and the core's pins below, and a column on the left takes vss, pd, vbpf and vbpfc down to the core's lower edge. The switch is placed so that its inm pin lies straight above the core's, so inm crosses the channel as one Metal3 wire. inp, tap and fb keep 1.5 um more space to their neighbours. The supply rails are 1.5 um wide and out is 0.6 um, both sized at 0.5 mA/um for the current they carry. Every port is a pin on Metal4 at the right edge. The logic inputs that reach only gates inside the macro (pd, trim_en, code5 to code0) each carry an antenna tie under its track: an NMOS (1 um by 0.5 um) held off with gate, source and bulk on vss, whose drain gives the net the diffusion that the kit's antenna rule asks for, beside a substrate tie. `layout/lef.py` writes the LEF from the GDS: CLASS BLOCK, the size, every pin with its use and direction, and one obstruction over each metal's extent, which on Metal4 stops at the pins.
 
 ![layout of chatrim_amp](doc/chatrim_amp_layout.png) ![layout of chatrim_core](doc/chatrim_core_layout.png)
 
@@ -156,7 +156,7 @@ The wiring between the blocks is measured by `make wire-loads`, which extracts t
 
 The macro carries no metal fill. The kit's density rules are global (35 % of every metal over the chip) and local over 800 um windows (25 %), so they are met once, on the chip, by the kit's filler. The chip must keep its fill off the macro's outline (prBoundary, 189/4) on every layer from Activ to TopMetal1: the core's input pair, mirror and Cc, the DAC's array, the bias copies and the divider with Cf all depend on matching or on a known capacitance, and the channel carries inp, inm, tap and fb. The macro draws no no-fill markers itself, because Magic reads the kit's marker layers (datatype 23) as drawn layers: on Activ and GatPoly they fail LVS, and on the metals they cut the extracted capacitance of inp from 124 fF to 57 fF. TopMetal2 is free over the macro.
 
-`layout/kit_rules.py` measures two of the kit's rules on every drawn cell and on the macro: LU.b (every point of N+ active outside an n-well within 20 um of a substrate tie) and the wide-metal spacing rules of Metal1 to Metal5 and TopMetal2. The worst LU.b distances are 14.8 um in the core, 4.3 um in the bias block, 9.4 um in the DAC, 4.5 um in the switch and 16.5 um in the macro (at the antenna diodes), and no spacing rule is violated. The divider holds no N+ active, so it runs with `--passive`, which reports LU.b as none and fails if N+ active is found. The check is stricter than the kit's deck on both rules, which is why the planted layout fault of the core (the tie strip between the NMOS cascodes and the mirror left out, 27.8 um) is caught by it and not by the kit's DRC. The planted fault of the divider draws Cf at 22 um square against the netlist's 26 um, which LVS refuses. signoff runs no antenna check, so `make antenna` runs the kit's KLayout antenna deck on all six cells, and it finds nothing.
+`layout/kit_rules.py` measures two of the kit's rules on every drawn cell and on the macro: LU.b (every point of N+ active outside an n-well within 20 um of a substrate tie) and the wide-metal spacing rules of Metal1 to Metal5 and TopMetal2. The worst LU.b distances are 14.8 um in the core, 4.3 um in the bias block, 9.4 um in the DAC, 4.5 um in the switch and 16.6 um in the macro (at the antenna ties), and no spacing rule is violated. The divider holds no N+ active, so it runs with `--passive`, which reports LU.b as none and fails if N+ active is found. The check is stricter than the kit's deck on both rules, which is why the planted layout fault of the core (the tie strip between the NMOS cascodes and the mirror left out, 27.8 um) is caught by it and not by the kit's DRC. The planted fault of the divider draws Cf at 22 um square against the netlist's 26 um, which LVS refuses. signoff runs no antenna check, so `make antenna` runs the kit's KLayout antenna deck on all six cells, and it finds nothing.
 
 ## Ports
 
