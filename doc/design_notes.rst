@@ -270,3 +270,8 @@ Antenna ratio on the macro's logic inputs
 -----------------------------------------
 
 Every block passed the kit's antenna deck alone, but the macro failed Ant.b on Metal3 to TopMetal2 at the code inverters of the DAC, the switch's gates on trim_en and pd, and the core's pd gate. The Metal4 tracks of these inputs run up to 240 um to the right edge and meet only gates inside the macro, because their drivers are in the chip. The first fix put one of the kit's antenna diodes (dantenna, 0.78 um square) on each of pd, trim_en and code5 to code0, which cleared the deck, but the function bench then ran more than seven times slower: 20 us of its transient took over 100 s against 2.9 s without the diodes, and the switch's configuration stopped at signoff's 30-minute limit. The diode model's series resistances (up to 1.7 MOhm) leave internal nodes with little or no capacitance, whose steps the logic's edges then cut short. Each input now carries an NMOS held off (gate, source and bulk on vss, 1 um by 0.5 um), whose 0.34 um2 drain is the diffusion that the deck asks for. The deck is clean, and the same 20 us take 2.9 s.
+
+Planted faults once the blocks are drawn
+----------------------------------------
+
+The first run with every block drawn caught only one of the four planted faults of signoff/chatrim.toml. The other three patch a block's netlist (the DAC's sign switches crossed, Cf on the lower leg, the reference switch's gate on vss), while every row now simulates that block's extraction, which the patches did not reach. The DAC script now takes the sign pair's outputs from the netlist, so the crossed switches are drawn too and the fault builds the layout before its runs. A Cf entered at 14 um, which the divider script draws at that size, guards the phase margin (58.3 deg at tt and 51.9 deg at ff_cold on the loop bench). The other two faults would need the scripts to rewire a plate or a gate, and they stand on the pending list until then.

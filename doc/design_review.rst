@@ -193,4 +193,4 @@ Review of the plan beyond the specification
      - Power-down leaks through the NMOS copies at ff and 85 C.
      - high
      - pd cuts the reference at its pin, pulls ncas, ngate and n1 to vss and every PMOS line to vdd, holds out at vss through a 3 kOhm switch and parks det low. Each copy's cascode is off in power-down.
-     - pd_current at every corner (0.37 uA at ff_hot) and at ff, 85 C and 1.32 V in ``make crossings``; wake at every corner (0.64 us at ss_hot); the mode-change bench at tt; the planted fault ``tests/faults/pd_gate_line_left_out.patch``.
+     - pd_current at every corner (0.37 uA at ff_hot) and at ff, 85 C and 1.32 V in ``make crossings``; wake at every corner (0.64 us at ss_hot); the mode-change bench at tt; the planted fault ``tests/faults/pd_gate_line_left_out.patch``, which no longer reaches the drawn bias block and stands on the pending list.

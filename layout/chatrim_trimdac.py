@@ -111,8 +111,11 @@ def main():
     sign_x = 38.5
     unit_x = {weight: snap(x + 0.88) for (weight, _, _), x in zip(STEERING, steering_x)}
     vdd_width = strap_width(CURRENT, 1.0)
+    # the sign pair's outputs keep the order of the netlist, left switch first
+    sign_outputs = [devices["xnsb"]["nets"][2], devices["xnsa"]["nets"][2]]
     pins = {"vdd": 1.2, "vss": 4.0, "trim_en": 6.5, "code5": 9.0, "code4": 11.5, "code3": 14.0, "code2": 16.5,
-            "code1": 19.0, "code0": 21.5, "vbpd": 36.0, "cxb": snap(sign_x - 0.2), "cxa": snap(sign_x + 1.96)}
+            "code1": 19.0, "code0": 21.5, "vbpd": 36.0, sign_outputs[0]: snap(sign_x - 0.2),
+            sign_outputs[1]: snap(sign_x + 1.96)}
     if sorted(pins) != sorted(ports):
         raise SystemExit(f"pins {sorted(pins)} differ from the ports {sorted(ports)}")
     trunks = []
@@ -164,14 +167,14 @@ def main():
             taps[net].append(at)
         canvas.box("m2", columns[1] - 0.25, stub_y - 0.25, columns[1] + 0.25, stub_y + 0.25, f"unit{weight}")
 
-    # sign pair, cxb and cxa taken down on their own trunks
+    # sign pair, its outputs taken down on their own trunks
     columns, centres = island(canvas, sign_x, nmos_y, snap(devices["xnsa"]["w"]), devices["xnsa"]["l"],
-                              ["cxb", "bus", "cxa"], [devices["xnsb"]["nets"][1], devices["xnsa"]["nets"][1]],
+                              [sign_outputs[0], "bus", sign_outputs[1]], [devices["xnsb"]["nets"][1], devices["xnsa"]["nets"][1]],
                               "n", lower)
     taps["bus"].append(columns[1])
     taps[devices["xnsb"]["nets"][1]].append(centres[0])
     taps[devices["xnsa"]["nets"][1]].append(centres[1])
-    for net, column in (("cxb", columns[0]), ("cxa", columns[2])):
+    for net, column in ((sign_outputs[0], columns[0]), (sign_outputs[1], columns[2])):
         canvas.box("m2", min(column, pins[net]) - 0.25, stub_y - 0.25, max(column, pins[net]) + 0.25,
                    stub_y + 0.25, net)
 
