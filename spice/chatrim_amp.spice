@@ -23,7 +23,7 @@ xwinm inm vss cparasitic c=3.5f
 xwcxa cxa vss cparasitic c=11.8f
 xwcxb cxb vss cparasitic c=11.8f
 xwout out vss cparasitic c=27.5f
-xwtap tap vss cparasitic c=5.6f
-xwfb fb vss cparasitic c=12.5f
+xwtap tap vss cparasitic c=5.8f
+xwfb fb vss cparasitic c=12.6f
 * end of wire loads
 .ends
