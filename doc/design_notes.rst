@@ -275,3 +275,8 @@ Planted faults once the blocks are drawn
 ----------------------------------------
 
 The first run with every block drawn caught only one of the four planted faults of signoff/chatrim.toml. The other three patch a block's netlist (the DAC's sign switches crossed, Cf on the lower leg, the reference switch's gate on vss), while every row now simulates that block's extraction, which the patches did not reach. The DAC script now takes the sign pair's outputs from the netlist, so the crossed switches are drawn too and the fault builds the layout before its runs. A Cf entered at 14 um, which the divider script draws at that size, guards the phase margin (58.3 deg at tt and 51.9 deg at ff_cold on the loop bench). The other two faults would need the scripts to rewire a plate or a gate, and they stand on the pending list until then.
+
+Two drawings at once
+--------------------
+
+The first run that built the layout inside two planted faults at once failed in one of them: the kit's PCell library writes a preprocessed module under a fixed name into the temporary folder while it loads, and removes it after, so the second drawing found the file gone. layout/drawing.py now gives every drawing a temporary folder of its own before it loads the library.

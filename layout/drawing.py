@@ -1,6 +1,8 @@
+import atexit
 import datetime
 import os
 import re
+import shutil
 import sys
 import tempfile
 from collections import defaultdict
@@ -9,6 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+# the kit's PCell library writes fixed file names into the temporary folder as it loads, so two
+# drawings at once would race on them: each takes a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="chatrim-layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import gdstk  # noqa: E402
 import pya  # noqa: E402

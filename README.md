@@ -64,7 +64,18 @@ The input noise by device group, from the same run (nV/rtHz at the input, 1 MHz)
 
 The mode-change rows run on the part without mismatch, whose search ends on code -0 both times, so the comparison of codes does not exercise a kept magnitude bit. The gain goal of 66 dB is missed at out 0.2 V at the hot corners, where the second-stage device sits at its knee (doc/design_notes.rst, Folded first stage).
 
-The core configuration, `signoff run signoff/chatrim_core.toml`, draws the core, checks it with the kit's DRC deck (no errors) and LVS (match), and runs the locked core_ugf row on the extracted core with the other blocks loaded as schematics: 78.2 MHz at tt and 62.6 MHz at ss_hot, against 50 MHz. `signoff/pending` lists every row and part that is not met or not built, with its reason, and CI prints it.
+Each drawn block and the macro have a configuration of their own, which checks the cell with the kit's DRC deck and LVS and runs its one locked row with that cell extracted and the other blocks loaded as schematics (the macro runs whole). From the runs of `make test` on commit fe3a0f4, each ends in SIGNOFF PASS:
+
+| Configuration | Locked row | Worst | Where | Limit |
+|---|---|---|---|---|
+| signoff/chatrim_core.toml | core_ugf | 62.6 MHz (78.2 MHz at tt) | ss_hot | at least 50 MHz |
+| signoff/chatrim_bias.toml | bias_ugf | 62.7 MHz | ss_hot | at least 50 MHz |
+| signoff/chatrim_trimdac.toml | trimdac_range_pos | 17.87 mV over 20 samples | tt | at least 12 mV |
+| signoff/chatrim_switch.toml | switch_function_typ | 1.20 mV | tt | at most 6 mV |
+| signoff/chatrim_divider.toml | divider_settling | 75.7 ns | ss_hot | at most 150 ns |
+| signoff/chatrim_amp.toml | amp_phase_margin | 67.6 deg (4 corners up to 78.5 deg) | ff_cold | at least 60 deg |
+
+`signoff/pending` lists every row and part that is not met or not built, with its reason, and CI prints it.
 
 ## Set-up
 
