@@ -107,6 +107,8 @@ Offset and trim
 
 The offset at the pins moves by 0.59 mV per code at tt, with the half LSB of mission mode on either side of the zero codes (``make trim-codes SAMPLE=0``, tt without mismatch, commit acc2fb2). The model reads one LSB as 0.49 mV at ss_cold and 0.66 mV at ss_hot. The full range is 17.8 mV either way at tt and at least 14.9 mV at ss_cold over 20 samples.
 
+With every DAC atom drawn as its own device, no step from one code to the next differs from the mean step by more than 0.105 LSB (0.062 mV) over 20 samples at tt and 0.121 LSB (0.060 mV) at ss_cold, both at the step from +15 to +16 where the 16-atom weight hands over to the 32-atom weight. The largest departure from the line through the end codes is 0.150 LSB at tt and 0.174 LSB at ss_cold. These come from ``production/tester.py codes`` on samples 1 to 20 with the drawn and extracted DAC of commit da2f4ab, before the antenna ties were added, with the steps taken as the codes step now prints them (mean step from -31 to +31, -0 to +0 a whole step).
+
 .. image:: plots/offset_histograms.png
 
 Over 20 transistor samples at tt the pre-trim sigma is 0.45 mV and the trimmed offset lies between -0.27 and 0.24 mV. The model's draw of 200,000 parts puts the trimmed offset within 0.31 mV at tt, with a sigma of 0.17 mV, and every part within 0.6 mV at every corner. No part of the draw reaches full scale.

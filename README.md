@@ -64,7 +64,26 @@ The input noise by device group, from the same run (nV/rtHz at the input, 1 MHz)
 
 The mode-change rows run on the part without mismatch, whose search ends on code -0 both times, so the comparison of codes does not exercise a kept magnitude bit. The gain goal of 66 dB is missed at out 0.2 V at the hot corners, where the second-stage device sits at its knee (doc/design_notes.rst, Folded first stage).
 
-Each drawn block and the macro have a configuration of their own, which checks the cell with the kit's DRC deck and LVS and runs its one locked row with that cell extracted and the other blocks loaded as schematics (the macro runs whole). From the runs of `make test` on commit fe3a0f4, each ends in SIGNOFF PASS:
+With every block drawn, `signoff run signoff/chatrim.toml` on commit c4fcacc (each block extracted, the measured wire loads between them) meets every row at every corner, and the figures move little from those above, where only the core was drawn:
+
+| Row | Blocks as schematics (acc2fb2) | Blocks drawn (c4fcacc) |
+|---|---|---|
+| open-loop DC gain, worst | 63.7 dB | 63.67 dB |
+| unity-gain frequency, worst | 62.2 MHz | 62.32 MHz |
+| phase margin, worst | 67.8 deg | 67.72 deg |
+| 0.1 % settling, worst | 75.5 ns | 75.3 ns |
+| function error, worst | 1.20 mV | 1.204 mV |
+| offset after trim, 20 samples at tt | -0.27 to 0.24 mV | -0.271 to 0.207 mV |
+| pre-trim sigma at tt, worst corner | 0.45 mV, 0.48 mV | 0.449 mV, 0.477 mV |
+| trim range at ss_cold | 14.9 mV, -14.9 mV | 14.85 mV, -14.88 mV |
+| bias lines, worst | 1.31 % | 1.31 % |
+| power-down current, worst | 0.37 uA | 0.371 uA |
+| wake, worst | 0.64 us | 0.645 us |
+| input noise at 1 MHz, worst (stretch) | 11.39 nV/rtHz | 11.39 nV/rtHz |
+| supply rejection at 1 MHz, worst (stretch) | 46.3 dB | 46.1 dB |
+| model settling against the transistors, worst | 8.9 % | 9.21 % |
+
+Each drawn block and the macro have a configuration of their own, which checks the cell with the kit's DRC deck and LVS and runs its one locked row with that cell extracted and the other blocks loaded as schematics (the macro runs whole). From the runs of `make test` on commit c4fcacc, each ends in SIGNOFF PASS:
 
 | Configuration | Locked row | Worst | Where | Limit |
 |---|---|---|---|---|
