@@ -15,7 +15,7 @@ KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 include rtl/build.mk
 include production/production.mk
 
-.PHONY: all main test pytest signoff sizing crossings layout layout-png kit-rules antenna wire-loads wire-loads-check flow tools clean trim trim-verify trim-lot trim-drift trim-codes
+.PHONY: all main test pytest signoff sizing crossings layout layout-png kit-rules antenna extract wire-loads wire-loads-check flow tools clean trim trim-verify trim-lot trim-drift trim-codes
 
 all: rtl layout
 
@@ -78,14 +78,14 @@ antenna: layout
 	done
 
 # wire loads between the blocks, from the macro's extraction, into spice/chatrim_amp.spice
-wire-loads: layout
+extract: layout
 	$(SIGNOFF) extract signoff/chatrim_amp.toml chatrim_amp
 	$(SIGNOFF) extract signoff/chatrim.toml $(BLOCKS)
+
+wire-loads: extract
 	$(PYTHON) layout/wire_loads.py
 
-wire-loads-check: layout
-	$(SIGNOFF) extract signoff/chatrim_amp.toml chatrim_amp
-	$(SIGNOFF) extract signoff/chatrim.toml $(BLOCKS)
+wire-loads-check: extract
 	$(PYTHON) layout/wire_loads.py --check
 
 sizing:

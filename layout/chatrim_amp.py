@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-import argparse
 import sys
-from pathlib import Path
 
 from drawing import LAYERS, ROOT, Canvas, finger, finish, gdstk, read_netlist, snap, strap_width, tie, write
 
@@ -37,8 +35,8 @@ def width(net):
     return strap_width(CURRENT.get(net, 0), 1.5 if net in SUPPLIES else 0.5)
 
 
-def load(folder, name):
-    path = folder / f"{name}.gds"
+def load(name):
+    path = ROOT / "build/gds" / f"{name}.gds"
     if not path.exists():
         raise SystemExit(f"{path} is missing, draw the block first")
     tops = gdstk.read_gds(str(path)).top_level()
@@ -67,12 +65,8 @@ def pins(cell):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--blocks", type=Path, default=ROOT / "build/gds", help="folder of the blocks' GDS")
-    parser.add_argument("--output", type=Path, default=OUTPUT)
-    args = parser.parse_args()
-    core = load(args.blocks, "chatrim_core")
-    leaves = {name: load(args.blocks, name) for name, _ in ROW}
+    core = load("chatrim_core")
+    leaves = {name: load(name) for name, _ in ROW}
     (core_x0, core_y0), (core_x1, core_y1) = core.bounding_box()
     core_pins = pins(core)
 
@@ -132,7 +126,7 @@ def main():
             if top:
                 raise SystemExit(f"{name}: the port {net} must reach the lower edge")
             stubs.append((net, snap(x + origins[name][0]), size, leaf_y, track_y, name))
-    drawn, spans = [], {}
+    spans = {}
     for net, x, size, edge, tracks, owner in stubs:
         if net == ALIGNED[1]:
             low, high = core_top, leaf_y
@@ -142,10 +136,6 @@ def main():
             low, high = min(edge, tracks[net] - width(net) / 2), max(edge, tracks[net] + width(net) / 2)
             spans.setdefault((net, tracks is lower_y), []).append(x)
         canvas.wire("m3", net, False, x, low, high, size)
-        drawn.append((net, x, size, low, high, owner))
-    problems = crossings(drawn)
-    if problems:
-        raise SystemExit("stubs that meet: " + "; ".join(problems))
 
     # tracks, with the side column and the pins at the right edge
     for (net, down), xs in spans.items():
@@ -190,26 +180,11 @@ def main():
         if net not in track_y:
             raise SystemExit(f"port {net} has no track")
         y, half = track_y[net], width(net) / 2
-        canvas.cell.add(gdstk.rectangle((cell_right - PIN_DEPTH, y - half), (cell_right, y + half), *pin_layer("m4")))
+        canvas.cell.add(gdstk.rectangle((cell_right - PIN_DEPTH, y - half), (cell_right, y + half), LAYERS["m4"][0], 2))
         canvas.cell.add(gdstk.Label(net, (snap(cell_right - PIN_DEPTH / 2), y), layer=LAYERS["m4"][0], texttype=2))
     (_, _), (_, top) = canvas.cell.bounding_box()
     canvas.cell.add(gdstk.rectangle((0, 0), (cell_right, snap(top + MARGIN)), *BOUNDARY))
-    write(canvas.cell, args.output.resolve())
-
-
-def pin_layer(metal):
-    return LAYERS[metal][0], 2
-
-
-def crossings(stubs):
-    """Metal3 stubs of two nets that come closer than the wide-metal space."""
-    found = []
-    for index, (net, x, size, low, high, owner) in enumerate(stubs):
-        for other, other_x, other_size, other_low, other_high, other_owner in stubs[index + 1:]:
-            apart = abs(x - other_x) >= (size + other_size) / 2 + 0.3
-            if net != other and not apart and low < other_high + 0.3 and other_low < high + 0.3:
-                found.append(f"{owner} {net} and {other_owner} {other} at x {x:.2f}")
-    return found
+    write(canvas.cell, OUTPUT)
 
 
 if __name__ == "__main__":
