@@ -6,6 +6,9 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from netlist import NetlistError, number  # noqa: E402
+
 NETLIST = ROOT / "spice/chatrim_amp.spice"
 BLOCKS = ["chatrim_core", "chatrim_bias", "chatrim_trimdac", "chatrim_switch", "chatrim_divider"]
 NETS = ["inp", "inm", "cxa", "cxb", "out", "tap", "fb"]
@@ -15,13 +18,6 @@ END = "* end of wire loads"
 # a value within this of the committed one needs no new netlist
 TOLERANCE_FF = 0.5
 TOLERANCE = 0.05
-
-
-def value(text):
-    match = re.fullmatch(r"([-+0-9.e]+)([fpnu]?)", text.lower())
-    if not match:
-        raise SystemExit(f"cannot read the capacitance {text}")
-    return float(match[1]) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[match[2]]
 
 
 def capacitance(path, top):
@@ -41,7 +37,10 @@ def capacitance(path, top):
         elif inside and words[0][0] in "cC":
             if len(words) < 4:
                 raise SystemExit(f"{path}: cannot read the line {line}")
-            farads = value(words[3])
+            try:
+                farads = number(words[3])
+            except NetlistError as error:
+                raise SystemExit(f"{path}: {error}") from None
             for net in words[1:3]:
                 totals[net] += farads * 1e15
     if ports is None:
