@@ -6,15 +6,11 @@ TEMPS ?= -40,85
 NETLISTS ?= auto
 PRODUCTION_DIR ?= build/production
 CODE_FILE ?= $(PRODUCTION_DIR)/$(CORNER)_sample_$(SAMPLE)/fuse_code.txt
-EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
 
 TESTER = $(PYTHON) production/tester.py --config signoff/chatrim.toml --corner $(CORNER) --netlists $(NETLISTS) --out $(PRODUCTION_DIR)
 
-# the drawn blocks are used once their GDS exist
-PRODUCTION_INPUTS := tools $(RTL_VVP) $(if $(wildcard $(CORE_GDS)),$(EXTRACTED))
-
-build/extracted/%.spice: build/gds/%.gds
-	$(SIGNOFF) extract signoff/chatrim.toml $*
+# every drawn block by its extraction, made afresh
+PRODUCTION_INPUTS := tools $(RTL_VVP) extract
 
 trim: $(PRODUCTION_INPUTS)
 	$(TESTER) trim --sample $(SAMPLE) --code $(CODE_FILE)

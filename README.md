@@ -261,7 +261,7 @@ The command bench `model` (model/model_bench.py) takes the model's parameters at
 
 ## Production trim
 
-The offset of every part is trimmed on the tester by the trim logic's own search, and the code is then blown into the fuses. `production/tester.py` runs this sequence on a simulated part, chosen by a corner of `signoff/chatrim.toml` and a mismatch seed numbered as signoff numbers its samples (sample 0 is the part without mismatch). The core is taken from its extracted netlist once the GDS exists, and every run prints which netlist it used. A seed draws mismatch in the order of the deck's instances, so the templates keep the benches' order. A search that ends at full scale (magnitude 31) is reported as out of range and is not trimmed.
+The offset of every part is trimmed on the tester by the trim logic's own search, and the code is then blown into the fuses. `production/tester.py` runs this sequence on a simulated part, chosen by a corner of `signoff/chatrim.toml` and a mismatch seed numbered as signoff numbers its samples (sample 0 is the part without mismatch). Every drawn block is taken from its extraction, which the make targets renew first (`make extract`), and every run prints which netlists it used. A seed draws mismatch in the order of the deck's instances, so the templates keep the benches' order. A search that ends at full scale (magnitude 31) is reported as out of range and is not trimmed.
 
 The tester first trims the part. The search takes one decision a clock, as rtl/README.rst (Search sequence) gives it, and code_out is read while start is still held, which is when the fuses are blown.
 
