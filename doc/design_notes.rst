@@ -280,3 +280,8 @@ Two drawings at once
 --------------------
 
 The first run that built the layout inside two planted faults at once failed in one of them: the kit's PCell library writes a preprocessed module under a fixed name into the temporary folder while it loads, and removes it after, so the second drawing found the file gone. layout/drawing.py now gives every drawing a temporary folder of its own before it loads the library.
+
+Bias bench in a folder with capitals
+------------------------------------
+
+The bias bench asks benches/netlist.py for the names of the bias block's devices from inside ngspice. A clean clone in a folder whose name held capitals failed bias_lines at every corner, because ngspice lowers the case of the whole command, so the project's path no longer named a folder. The command now finds the script by walking up from the run folder, in a line written in lower case only, and the bench gives the same 0.848 % at tt in that clone.
