@@ -69,12 +69,21 @@ class OpenLoop:
         return self.a0 * self.p1
 
 
-def unity_crossing(function, low, high):
-    """Frequency in rad/s where |function(j w)| falls through 1, by bisection in log w."""
-    if abs(function(1j * low)) <= 1 or abs(function(1j * high)) >= 1:
+def unity_crossing(function, low, high, per_decade=200):
+    """Frequency in rad/s where |function(j w)| first falls through 1, scanned upwards on a
+    log grid and then bisected in log w inside the first bracket."""
+    if not (0 < low < high and math.isfinite(high)):
+        raise ModelError(f"no search range for the unity crossing: {low:.4g} to {high:.4g} rad/s")
+    grid = np.logspace(math.log10(low), math.log10(high), int(per_decade * math.log10(high / low)) + 2)
+    above = np.abs(function(1j * grid)) > 1
+    if not above[0] or above[-1]:
         raise ModelError("the gain does not cross unity inside the search range")
-    low, high = math.log(low), math.log(high)
-    for _ in range(200):
+
+    # only the first bracket is bisected, since the pair's resonance can lift the gain above unity
+    # again past the crossing and a bisection over the whole range may then settle on a later one
+    first = int(np.argmin(above))
+    low, high = math.log(grid[first - 1]), math.log(grid[first])
+    for _ in range(60):
         middle = 0.5 * (low + high)
         if abs(function(1j * math.exp(middle))) > 1:
             low = middle
@@ -88,10 +97,17 @@ def unity_gain_hz(loop):
 
 
 def phase_margin_deg(gain):
-    """Phase margin and crossover (Hz) of a loop gain T."""
+    """Phase margin and crossover (Hz) of a loop gain T, at its first crossing."""
     unity = unity_crossing(gain, gain.p1 * 1e-3, gain.wn * 1e3)
     phase = math.degrees(np.angle(gain(1j * unity)))
     return 180.0 + phase, unity / (2 * math.pi)
+
+
+def error_pct(value, reference):
+    """Deviation of value from a positive reference, in percent of the reference."""
+    if not (math.isfinite(value) and math.isfinite(reference)) or reference <= 0:
+        raise ModelError(f"no error of {value} against the reference {reference}")
+    return abs(value - reference) / reference * 100
 
 
 # closed-loop step

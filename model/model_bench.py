@@ -312,14 +312,23 @@ def fit_figures(fit, prefix, dc_name):
     ]
 
 
+def open_loop_fit(table):
+    """The open loop fitted to a run up to FIT_SPAN times the run's own unity crossing, with the
+    fit's UGF and the run's (Hz). The run's crossing is the one the openloop bench reads."""
+    freq = table["frequency"]
+    gain = measure.complex_column(table, "gain")
+    _, unity = measure.openloop(freq, gain)
+    band = freq <= FIT_SPAN * unity
+    loop = model.fit_open_loop(freq[band], gain[band])
+    return loop, model.unity_gain_hz(loop), unity
+
+
 def figures_of(groups, other, values, responses, loop_gain, noise, codes, circuits, carea, atom_sigma,
                transistor_settle):
     middle = responses["125mv"]
     freq = middle["frequency"]
     gain = measure.complex_column(middle, "gain")
-    _, unity = measure.openloop(freq, gain)
-    band = freq <= FIT_SPAN * unity
-    loop = model.fit_open_loop(freq[band], gain[band])
+    loop, model_ugf, unity = open_loop_fit(middle)
     beta = float(np.real(loop_gain[0] / gain[0]))
     gains = {LEVELS[label]: float(np.real(measure.complex_column(table, "gain")[0]))
              for label, table in responses.items()}
@@ -360,7 +369,9 @@ def figures_of(groups, other, values, responses, loop_gain, noise, codes, circui
     return [
         ("dc_gain_db", 20 * math.log10(min(gains.values())), 4),
     ] + fit_figures(loop, "", "a0_db") + [("beta0", beta, 4)] + fit_figures(loop_gain_fit, "loop_", "loop_t0_db") + [
-        ("ugf_mhz", model.unity_gain_hz(loop) / 1e6, 4),
+        ("ugf_mhz", model_ugf / 1e6, 4),
+        ("transistor_ugf_mhz", unity / 1e6, 4),
+        ("ugf_error_pct", model.error_pct(model_ugf, unity), 3),
         ("gbw_gm_cc_mhz", gm_input / cc / 2 / math.pi / 1e6, 4),
         ("phase_margin_deg", pm, 4),
         ("closed_loop_pole_mhz", slowest / 2 / math.pi / 1e6, 4),
@@ -371,7 +382,7 @@ def figures_of(groups, other, values, responses, loop_gain, noise, codes, circui
         ("slew_v_us", slew * 1e-6, 4),
         ("settle_ns", settle, 4),
         ("transistor_settle_ns", transistor_settle * 1e9, 4),
-        ("settle_error_pct", abs(settle * 1e-9 - transistor_settle) / transistor_settle * 100, 3),
+        ("settle_error_pct", model.error_pct(settle * 1e-9, transistor_settle), 3),
         ("noise_white_nv", white * 1e9, 4),
         ("noise_corner_khz", corner / 1e3, 4),
         ("noise_nv", noise_1mhz * 1e9, 4),

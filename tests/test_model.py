@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [os.path.join(ROOT, "model"), os.path.join(ROOT, "benches")]
 
 import chatrim_model as model  # noqa: E402
+import measure  # noqa: E402
 import model_bench  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "model")
@@ -140,6 +141,94 @@ def test_unity_gain_and_phase_margin_of_a_single_pole():
     margin, crossover = model.phase_margin_deg(loop_gain(loop, 0.25))
     assert crossover == pytest.approx(2.5e7, rel=1e-3)
     assert margin == pytest.approx(90.0, abs=0.1)
+
+
+def test_unity_gain_of_a_two_pole_loop():
+    a0, p1, p2 = 3000.0, TWO_PI * 25e3, TWO_PI * 150e6
+    loop = model.OpenLoop(a0=a0, p1=p1, pm=p2, zm=FAR, wn=FAR, zeta=1.0, zr=FAR)
+    # |H| = 1 is a quadratic in w^2
+    b = p1**2 + p2**2
+    square = (-b + math.sqrt(b * b + 4 * (a0**2 - 1) * p1**2 * p2**2)) / 2
+    assert model.unity_gain_hz(loop) == pytest.approx(math.sqrt(square) / TWO_PI, rel=1e-6)
+
+
+def test_unity_gain_follows_the_dc_gain():
+    low = model.unity_gain_hz(single_pole_loop(a0=1e4))
+    high = model.unity_gain_hz(single_pole_loop(a0=2e4))
+    assert high / low == pytest.approx(2.0, rel=0.01)
+
+
+def ff_hot_loop():
+    # the fit of the ff_hot open loop, whose pair rises above unity again near 200 MHz
+    return model.OpenLoop(a0=2125, p1=TWO_PI * 38.21e3, pm=TWO_PI * 39.65e6, zm=TWO_PI * 47.31e6,
+                          wn=TWO_PI * 238.2e6, zeta=0.1094, zr=TWO_PI * 177.6e6, pf=TWO_PI * 122.8e6,
+                          zf=TWO_PI * 224.7e6).check()
+
+
+def test_unity_gain_takes_the_first_of_several_crossings():
+    loop = ff_hot_loop()
+    freq = np.logspace(6, 9, 30001)
+    above = np.abs(loop(2j * math.pi * freq)) > 1
+    downward = freq[1:][above[:-1] & ~above[1:]]
+    assert len(downward) == 2
+    ugf = model.unity_gain_hz(loop)
+    assert ugf == pytest.approx(downward[0], rel=1e-3)
+    assert ugf == pytest.approx(77.16e6, rel=0.01)
+
+
+def test_phase_margin_at_the_first_crossing():
+    # the open loop taken as the loop gain of a follower
+    margin, crossover = model.phase_margin_deg(ff_hot_loop())
+    assert crossover == pytest.approx(77.16e6, rel=0.01)
+    phase = math.degrees(np.angle(ff_hot_loop()(2j * math.pi * 77.16e6)))
+    assert margin == pytest.approx(180 + phase, abs=0.5)
+
+
+def test_unity_crossing_outside_its_range_fails():
+    with pytest.raises(model.ModelError):
+        model.unity_crossing(single_pole_loop(), 1.0, 10.0)
+    with pytest.raises(model.ModelError):
+        model.unity_crossing(single_pole_loop(), 10.0, 1.0)
+
+
+def test_fitted_unity_gain_of_a_known_loop():
+    truth = reference_loop().check()
+    freq = np.logspace(1, math.log10(2.2e8), 160)
+    fitted = model.fit_open_loop(freq, truth(2j * math.pi * freq))
+    assert model.unity_gain_hz(fitted) == pytest.approx(model.unity_gain_hz(truth), rel=0.01)
+
+
+@pytest.mark.parametrize("corner, transistors", [("tt", 79.98e6), ("ff_hot", 76.79e6)])
+def test_fitted_unity_gain_of_a_run(corner, transistors):
+    table = measure.read_table(os.path.join(CASES, f"openloop_{corner}"), ["frequency", "gain.re", "gain.im"])
+    _, ugf, unity = model_bench.open_loop_fit(table)
+    assert unity == pytest.approx(transistors, rel=1e-3)
+    assert model.error_pct(ugf, unity) < 1
+
+
+def test_run_ending_below_unity_fails():
+    table = measure.read_table(os.path.join(CASES, "openloop_ff_hot"), ["frequency", "gain.re", "gain.im"])
+    short = {name: column[table["frequency"] < 30e6] for name, column in table.items()}
+    with pytest.raises(measure.MeasureError):
+        model_bench.open_loop_fit(short)
+
+
+@pytest.mark.parametrize("name", ["openloop_short_row", "openloop_missing"])
+def test_unreadable_run_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, name), ["frequency", "gain.re", "gain.im"])
+
+
+def test_error_against_a_reference():
+    assert model.error_pct(77.18e6, 76.79e6) == pytest.approx(0.508, abs=1e-3)
+    assert model.error_pct(259.8e6, 76.79e6) > 200
+    assert model.error_pct(40e6, 80e6) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("value, reference", [(1.0, 0.0), (1.0, -2.0), (float("nan"), 1.0), (1.0, float("inf"))])
+def test_error_without_a_reference_fails(value, reference):
+    with pytest.raises(model.ModelError):
+        model.error_pct(value, reference)
 
 
 # gain error
