@@ -112,6 +112,30 @@ def phase_margin(freq, loop_gain):
     return 180.0 + phase_at_unity, unity
 
 
+def gain_margin(freq, loop_gain):
+    """Gain margin in dB of a negative-feedback loop gain T and the frequency where it is smallest.
+
+    Every crossing of the phase through an odd multiple of -180 deg counts, since a lightly damped
+    pair can lift T again past the first one."""
+    if np.real(loop_gain[0]) <= 0:
+        raise MeasureError("loop gain is not positive at DC")
+    phase = unwrapped_phase_deg(loop_gain)
+    magnitude = db(loop_gain)
+    logf = np.log10(freq)
+    margins = []
+    for turn in range(int(-phase.min() // 360) + 1):
+        level = -180.0 - 360.0 * turn
+        side = phase > level
+        for index in np.nonzero(side[1:] != side[:-1])[0]:
+            fraction = (level - phase[index]) / (phase[index + 1] - phase[index])
+            at = logf[index] + fraction * (logf[index + 1] - logf[index])
+            gain = magnitude[index] + fraction * (magnitude[index + 1] - magnitude[index])
+            margins.append((-gain, 10.0 ** at))
+    if not margins:
+        raise MeasureError("the loop's phase never reaches -180 deg in the sweep")
+    return min(margins)
+
+
 def settling_time(time, value, start, stop, band):
     """Time from start until value stays within band of its level at stop."""
     window = (time >= start) & (time <= stop)
@@ -171,7 +195,7 @@ def bench_openloop(folder, runs):
 
 
 def bench_loop(folder, runs):
-    margins = []
+    margins, gains = [], []
     for run in runs:
         names = ["frequency", "vf.re", "vf.im", "vb.re", "vb.im"]
         voltage = read_table(os.path.join(folder, f"loop_v_{run}"), names)
@@ -183,22 +207,44 @@ def bench_loop(folder, runs):
             (complex_column(voltage, "vf"), complex_column(voltage, "vb")),
             (complex_column(current, "if"), complex_column(current, "ib")))
         margin, unity = phase_margin(voltage["frequency"], loop_gain)
+        gain, inversion = gain_margin(voltage["frequency"], loop_gain)
         print(f"phase_margin_deg_{run} = {margin:.4g}")
         print(f"crossover_mhz_{run} = {unity / 1e6:.4g}")
+        print(f"gain_margin_db_{run} = {gain:.4g}")
+        print(f"phase_crossover_mhz_{run} = {inversion / 1e6:.4g}")
         margins.append(margin)
+        gains.append(gain)
     emit("phase_margin_deg", worst(margins, min))
+    emit("gain_margin_db", worst(gains, min))
 
 
-def bench_step(folder, edges, stop, band):
-    table = read_table(os.path.join(folder, "step"), ["time", "v(out)"])
+def overshoot(time, value, start, stop):
+    """Largest excursion past the level at stop, in the direction of the step that starts at start."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise MeasureError("too few points in the overshoot window")
+    v = value[window]
+    final = v[-1]
+    direction = np.sign(final - v[0])
+    if direction == 0:
+        raise MeasureError("no step seen")
+    return float(np.max(direction * (v - final)))
+
+
+def bench_step(folder, edges, stop, band, name="step"):
+    table = read_table(os.path.join(folder, name), ["time", "v(out)"])
     table["out"] = table["v(out)"]
-    times = []
+    times, peaks = [], []
     for index, edge in enumerate(edges):
         end = edges[index + 1] if index + 1 < len(edges) else stop
         settle = settling_time(table["time"], table["out"], edge, end, band)
+        peak = overshoot(table["time"], table["out"], edge, end)
         print(f"settle_ns_{index} = {settle * 1e9:.4g}")
+        print(f"overshoot_mv_{index} = {peak * 1e3:.4g}")
         times.append(settle)
+        peaks.append(peak)
     emit("settle_ns", worst(times, max) * 1e9)
+    emit("overshoot_mv", worst(peaks, max) * 1e3)
 
 
 def bench_function(folder, points, when, vdd):
@@ -650,6 +696,13 @@ def is_low(time, logic, supply, start, stop):
     return bool(np.any(inside)) and bool(np.all(logic[inside] < supply[inside] / 2.0))
 
 
+def kept_bits(code):
+    """Magnitude bits set in a signed code."""
+    if code != int(code) or abs(code) > 31:
+        raise MeasureError(f"{code} is not a code of the six-bit trim")
+    return bin(int(abs(code))).count("1")
+
+
 def same_code(first, second):
     return first == second and math.copysign(1.0, first) == math.copysign(1.0, second)
 
@@ -686,6 +739,7 @@ def bench_modechange(folder, alone, trimming, codes, when, vdd):
     first, disturbed, after = (search_code(table, moment, vdd) for moment in codes)
 
     print(f"code_first = {first:g}")
+    print(f"kept_bits_first = {kept_bits(first)}")
     print(f"code_in_pd = {disturbed:g}")
     print(f"code_after_wake = {after:g}")
     emit("codes_differ", 0.0 if same_code(first, after) else 1.0)
@@ -721,6 +775,7 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0)
     parser.add_argument("--stop", type=float, default=0.0)
     parser.add_argument("--band", type=float, default=0.0)
+    parser.add_argument("--table", default="step")
     parser.add_argument("--points", default="")
     parser.add_argument("--when", type=float, default=265e-6)
     parser.add_argument("--alone", default="")
@@ -739,7 +794,7 @@ def main(argv=None):
             bench_loop(args.folder, runs)
         elif args.bench == "step":
             edges = [float(edge) for edge in args.edges.split(",")]
-            bench_step(args.folder, edges, args.stop, args.band)
+            bench_step(args.folder, edges, args.stop, args.band, args.table)
         elif args.bench == "noise":
             bench_noise_groups(args.folder, 1e6, bench_noise(args.folder, 1e6))
         elif args.bench == "pretrim":

@@ -14,7 +14,8 @@ iref mirror 0 pwl(0 0 2u 10u)
 xpdiode mirror mirror chip chip sg13_lv_pmos w=20u l=2u
 xpcopy ibias mirror vdd vdd sg13_lv_pmos w=20u l=2u
 
-vsrc src 0 0.125
+* the input rises with the supply too, so the operating point at t = 0 is the unpowered part
+vsrc src 0 pwl(0 0 2u 0.125)
 rsrc src inp 1k
 xload out 0 cap_cmim w=36.5u l=36.5u
 xdut vdd 0 ibias pd inp out 0 0 0 0 0 0 0 det chatrim

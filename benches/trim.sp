@@ -5,13 +5,14 @@ chatrim trim search with the logic in the loop, then the offset in mission mode
 
 * supply ramp with reset held, start placed just before the edge at 11 us
 * start is held three clocks past done, so trim_en falls at 251 us
+* the reference and the tester level rise with the supply, as in the function bench
 vdd vdd 0 pwl(0 0 5u {vdd})
-iref vdd ibias 10u
+iref vdd ibias pwl(0 0 5u 10u)
 vclk clk 0 pulse(0 {vdd} 11u 1n 1n 9.999u 20u)
 vrst rst_n 0 pwl(0 0 10.5u 0 10.501u {vdd})
 vstart start 0 pwl(0 0 10.8u 0 10.801u {vdd} 215u {vdd} 215.001u 0)
 
-vsrc src 0 0.125
+vsrc src 0 pwl(0 0 5u 0.125)
 rsrc src inp 1k
 xload out 0 cap_cmim w=36.5u l=36.5u
 xdut vdd 0 ibias 0 inp out trim_en code5 code4 code3 code2 code1 code0 det chatrim

@@ -45,7 +45,7 @@ def pyplot():
 MODEL_FIGURES = [
     "a0_db", "p1_khz", "mirror_pole_mhz", "mirror_zero_mhz", "far_pole_mhz", "far_zero_mhz", "pair_mhz",
     "pair_zeta", "rhp_zero_mhz", "beta0", "loop_t0_db", "loop_p1_khz", "loop_mirror_pole_mhz", "loop_mirror_zero_mhz",
-    "loop_far_pole_mhz", "loop_far_zero_mhz", "loop_pair_mhz", "loop_pair_zeta", "loop_rhp_zero_mhz", "ugf_mhz", "phase_margin_deg", "settle_ns",
+    "loop_far_pole_mhz", "loop_far_zero_mhz", "loop_pair_mhz", "loop_pair_zeta", "loop_rhp_zero_mhz", "ugf_mhz", "transistor_ugf_mhz", "phase_margin_deg", "settle_ns",
     "transistor_settle_ns", "noise_white_nv", "noise_corner_khz", "noise_nv", "offset_sigma_mv", "systematic_mv",
     "lsb_mv", "dac_atom_sigma_pct", "posttrim_sigma_mv", "posttrim_max_mv", "posttrim_yield_pct",
     "gain_error_loop_pct", "error_mv", "error_p99_mv",
@@ -223,6 +223,9 @@ CHARACTERISTICS = [
     ("ugf", "Unity-gain frequency", "open loop, 2 pF and divider", "MHz", 3),
     ("phase_margin", "Phase margin", "gain of 4 closed, 2 pF", "deg", 3),
     ("settling", "Settling to 0.1 %", "0.3 to 0.7 V output step and back", "ns", 3),
+    ("full_step_settling", "Settling to 0.1 %, full scale", "0.2 to 0.8 V output step and back", "ns", 3),
+    ("full_step_overshoot", "Overshoot, full scale", "0.2 to 0.8 V output step and back", "mV", 2),
+    ("gain_margin", "Gain margin", "gain of 4 closed, 2 pF", "dB", 3),
     ("function", "Output error after trim", "out - 4 inp at 0.05, 0.125, 0.2 V", "mV", 3),
     ("offset_trimmed", "Offset after trim", "20 mismatch samples at tt", "mV", 3),
     ("offset_pretrim", "Offset before trim, sigma", "20 mismatch samples", "mV", 3),
@@ -245,7 +248,7 @@ NOISE_GROUPS = [("pair", "input pair"), ("mirror", "bottom mirror"), ("fold", "f
 
 # model figure, transistor row (or model figure of the transistor run), label, unit
 AGAINST = [
-    ("ugf_mhz", "ugf", "UGF", "MHz"),
+    ("ugf_mhz", "transistor_ugf_mhz", "UGF at inp 0.125 V", "MHz"),
     ("phase_margin_deg", "phase_margin", "phase margin", "deg"),
     ("settle_ns", "transistor_settle_ns", "settling", "ns"),
     ("noise_nv", "input_noise", "noise at 1 MHz", "nV/rtHz"),

@@ -285,3 +285,47 @@ Bias bench in a folder with capitals
 ------------------------------------
 
 The bias bench asks benches/netlist.py for the names of the bias block's devices from inside ngspice. A clean clone in a folder whose name held capitals failed bias_lines at every corner, because ngspice lowers the case of the whole command, so the project's path no longer named a folder. The command now finds the script by walking up from the run folder, in a line written in lower case only, and the bench gives the same 0.848 % at tt in that clone.
+
+Full-scale step overshoot
+-------------------------
+
+A step of inp from 0.05 to 0.2 V (out 0.2 to 0.8 V, benches/fullstep.sp) overshot on its rising edge at the cold corners and at ff_hot: 89.7 mV at ff_cold, 16.2 at ff_hot, 12.8 at ss_cold, 11.7 at fs_cold and 11.1 at sf_cold, with every drawn block extracted (signoff sim of the fullstep bench on 9fcb557). A hand deck of the same step on the schematic, with the device currents saved, gives the cause at ff_cold. The pair steers nearly all of its 240 uA into cxa, and the mirror then sinks 354 uA from cxb, so n1 holds only while Cc takes 240 uA from out, a rise of 58 V/us at 4.1 pF. The load cannot give that. Its 300 uA, less the divider's share and a 16 % loss while the rising output kicks vbpl through the load's Cgd, raised out at about 32 V/us. The n1-side cascode then took the difference out of n1, which fell to 0.25 V, where the driver carries 0.4 uA and the cascode sits in triode. Once inm caught up, n1 had 0.24 V to climb before the driver took over again, and the load carried out past 0.8 V meanwhile. The falling edge is limited by the first stage, since the driver can sink far more than the pair asks for, and it stayed under 0.6 mV.
+
+The rising edge is clean only when the load, less the divider's current, can lift CL and Cc faster than the pair drives Cc: (Iload - Idiv) / (CL + Cc) > Itail / Cc. Attempts on the schematic, each at ff_cold with the step bench's source and load:
+
+======= ========================================================= ============ ==========================================================
+attempt change from 9fcb557                                       overshoot    what decided it
+======= ========================================================= ============ ==========================================================
+1       fold sources at 240 uA, the tail current, cascodes 360 um 73.2 mV      the fold current does not enter the rising edge's balance
+2       vbpl decoupled to vdd by 2, 4 and 8 pF                    64.6, 55.3,  only the kick is removed, the load is still too small
+                                                                  44.6 mV
+3       load at 330, 345, 360 and 375 uA                          22.1, 1.2,   a sharp limit between 330 and 360 uA; at 375 uA n1 rises
+                                                                  0.20, 0.22   and fold_top_margin falls to 0.039 V at ss_cold
+4       load 375 uA, driver 30 um                                 0.21 mV      the falling edge rings at 290 MHz (51 mV peak to peak at
+                                                                               ff_hot against 17.5 before) and overshoots 12.4 mV
+5       attempt 4 with 200 or 500 Ohm in series with Cc           116 mV       the pair rings harder
+6       load 375 uA, driver 25 um (adopted)                       0.21 mV      worst 3.8 mV on the schematic (ff_hot, falling edge, the
+                                                                               ring's last trough), 0.65 mV extracted
+======= ========================================================= ============ ==========================================================
+
+The wider driver lowers n1 again, and the n1 window is no narrower than before: fold_margin 0.083 V at ff_hot and fold_top_margin 0.058 V at ss_cold, against 0.074 and 0.059 V (schematic). The ring on the falling edge is the current buffer's lightly damped pair at the driver's slewing current (up to 790 uA at ff_hot), which a wider driver makes faster and less damped. Capacitance on n1 damps it (50 fF to vss took it from 35 to 20 mV peak to peak at ff_hot on attempt 6), and the extracted core's own wiring on n1 does the same: 16.1 mV at ff_hot and 17.2 mV at ff_cold, with the overshoot under 0.7 mV at every corner. The supply current at tt rises from 0.998 to 1.075 mA, and the noise does not move (11.39 nV/rtHz at ss_hot, extracted, before and after).
+
+Model's UGF at ff_hot
+---------------------
+
+The model table gave the model's UGF at ff_hot as 261 MHz against the transistors' 74.7 MHz. The fit was sound within its band (0.14 dB and 0.4 deg of the data up to 2.5 times the UGF at every corner). The transistors' open loop rises above 0 dB again by 2.7 to 3.6 dB near 250 to 320 MHz at every corner, where the current buffer's pair resonates, so it crosses unity three times (77, 196 and 260 MHz at ff_hot), and so does the fit. The model's search bisected the whole range at once and settled on whichever crossing its first points bracketed, the last one at ff_hot only. It now steps up a log grid and bisects the first bracket. The row model_ugf_error compares the model's UGF with the first crossing of the bench's own 125 mV open loop, since the openloop bench's row takes the lowest of three inputs.
+
+Gain margin
+-----------
+
+The loop bench reads the gain margin wherever the phase of the loop gain passes an odd multiple of -180 deg, not only at the first, because the current buffer's pair lifts the open loop by up to 3.6 dB near 280 MHz. On the extracted blocks the worst margin is 16.96 dB at ss_hot (inp 0.2 V), at the first inversion near 170 MHz, against 15.87 dB before the load and driver changed.
+
+Operating points of the benches
+-------------------------------
+
+signoff noted that the function bench's operating point converged only by ngspice's transient fallback. The bench drove 10 uA into ibias from t = 0 while vdd was still at 0 V, which lifted ibias to 0.58 V at tt and 0.66 V at ss_cold above an unpowered part, with the bias reference's nodes behind it. Newton's method alone ran those nodes to NaN, gmin stepping rescued eight corners, and at ss_cold only the transient fallback found a point. The reference and the tester level now rise with the supply, so every source starts at 0 V, and Newton converges at every corner with no stepping. The function bench's code, offset and error are unchanged to the printed digits at tt and ss_cold. The pd_current bench needed gmin stepping at ss_cold only, where inp at 0.125 V fed the unpowered part, and its input now rises with the supply too. An operating point of pd_current's final state at gmin 1e-12 and 1e-15 moved no node by more than 5 uV, so no node of the product is held only by gmin. The trim, idd and production decks start the same way and were changed alike.
+
+Mode changes on a kept bit
+--------------------------
+
+The nominal part ends its search on +0, so pd_search_code had no kept magnitude bit to lose. Two things stood in the way of a mismatch seed. A pd pulse over the decisions of bits 4 and 3 alone did not disturb a positive search at all, since det is parked low in power-down and the logic then rejects the same trial bits that a small positive code rejects. The pulse now also covers the sign decision, so the disturbed search ends on -24. And no seed that signoff runs gives two kept bits: a screen of seeds 1 to 240 on an operating point built from the mode-change deck gave an offset spread of 0.41 mV against an LSB of about 0.58 mV, and the largest code was +2. signoff has no key that pins one seed of a row. benches/modechange_offset.sp runs the same sequence on a part with 1.9 mV in series with the core's inp, which the switch does not see, and its searches end on +3 (bits 1 and 0 kept).

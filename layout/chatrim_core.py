@@ -12,7 +12,7 @@ TRACKS = {"vdd": 3, "vss": 3, "tail": 2, "tmid": 1, "n1": 1, "cxb": 1}
 
 # trunk currents in uA, each supply rail taking half of its supply
 CURRENT = {"tail": 240, "tmid": 240, "cxa": 270, "cxb": 270, "fmida": 150, "fmidb": 150,
-           "a": 150, "n1": 150, "out": 300, "vdd": 420, "vss": 420}
+           "a": 150, "n1": 150, "out": 375, "vdd": 470, "vss": 470}
 
 
 def trunk_width(net, least=TRUNK_WIDTH):

@@ -5,13 +5,14 @@ $logic
 
 * supply ramp with reset held, start placed just before the edge at 11 us
 * start stays high to the end, so the search result is held while code_out is read
+* the reference and the input rise with the supply, so the operating point at t = 0 is the unpowered part
 vdd vdd 0 pwl(0 0 5u {vdd})
-iref vdd ibias 10u
+iref vdd ibias pwl(0 0 5u 10u)
 vclk clk 0 pulse(0 {vdd} 11u 1n 1n 9.999u 20u)
 vrst rst_n 0 pwl(0 0 10.5u 0 10.501u {vdd})
 vstart start 0 pwl(0 0 10.8u 0 10.801u {vdd})
 
-vsrc src 0 0.125
+vsrc src 0 pwl(0 0 5u 0.125)
 rsrc src inp 1k
 * keep xload, xdut and xlogic in the benches' order, because a seed draws mismatch in instance order
 xload out 0 cap_cmim w=36.5u l=36.5u

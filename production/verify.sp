@@ -4,8 +4,9 @@ $cells
 $logic
 
 * supply ramp with reset held and start low throughout, so trim_en stays low and the DAC takes fuse_code
+* the reference and the input rise with the supply, so the operating point at t = 0 is the unpowered part
 vdd vdd 0 pwl(0 0 5u {vdd})
-iref vdd ibias 10u
+iref vdd ibias pwl(0 0 5u 10u)
 vclk clk 0 pulse(0 {vdd} 11u 1n 1n 9.999u 20u)
 vrst rst_n 0 pwl(0 0 10.5u 0 10.501u {vdd})
 vstart start 0 0

@@ -22,7 +22,7 @@ xwinp inp vss cparasitic c=13.5f
 xwinm inm vss cparasitic c=3.5f
 xwcxa cxa vss cparasitic c=11.8f
 xwcxb cxb vss cparasitic c=11.8f
-xwout out vss cparasitic c=27.5f
+xwout out vss cparasitic c=27.6f
 xwtap tap vss cparasitic c=5.8f
 xwfb fb vss cparasitic c=12.6f
 * end of wire loads

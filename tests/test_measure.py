@@ -145,6 +145,71 @@ def test_phase_margin_of_positive_feedback_fails():
         measure.phase_margin(freq, -two_pole_loop(freq, 250.0, 80e3, 40e6))
 
 
+def three_pole_loop(freq, gain, pole):
+    return gain / (1 + 1j * freq / pole) ** 3
+
+
+def test_gain_margin_of_three_equal_poles():
+    # each pole turns 60 deg at sqrt(3) times its frequency, where |T| is gain / 8
+    freq = frequencies()
+    margin, inversion = measure.gain_margin(freq, three_pole_loop(freq, 2.0, 1e6))
+    assert margin == pytest.approx(20 * math.log10(4.0), abs=0.05)
+    assert inversion == pytest.approx(math.sqrt(3) * 1e6, rel=0.01)
+
+
+def test_gain_margin_counts_every_inversion():
+    # phase through -180 deg at points 30, 34 and 38, then -540 deg at point 74, where a peak lifts T to -12 dB
+    freq = np.logspace(1, 10, 91)
+    phase = np.interp(np.arange(91), [0, 32, 36, 76, 90], [0, -200, -160, -560, -600])
+    magnitude = np.interp(np.arange(91), [0, 30, 34, 38, 60, 74, 90], [40, -20, -25, -30, -60, -12, -80])
+    loop = 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase))
+    margin, where = measure.gain_margin(freq, loop)
+    assert margin == pytest.approx(12.0, abs=0.01)
+    assert where == pytest.approx(freq[74], rel=1e-6)
+
+
+def test_gain_margin_of_an_unstable_loop_is_negative():
+    freq = frequencies()
+    margin, _ = measure.gain_margin(freq, three_pole_loop(freq, 16.0, 1e6))
+    assert margin == pytest.approx(-20 * math.log10(2.0), abs=0.05)
+
+
+def test_gain_margin_of_positive_feedback_fails():
+    freq = frequencies()
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(freq, -three_pole_loop(freq, 2.0, 1e6))
+
+
+def test_gain_margin_without_phase_crossing_fails():
+    freq = frequencies()
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(freq, two_pole_loop(freq, 250.0, 80e3, 40e6))
+
+
+def write_loop_run(folder, run, loop):
+    # both injections read 2 T + 1, from which Tian's formula gives back T
+    freq = frequencies()
+    write_table(folder / f"loop_v_{run}", {"frequency": freq, "vf": -(2 * loop + 1), "vb": np.ones_like(loop)})
+    write_table(folder / f"loop_i_{run}", {"frequency": freq, "if": -(2 * loop + 1), "ib": np.ones_like(loop)})
+
+
+@pytest.mark.parametrize("low, high", [(2.0, 4.0), (4.0, 2.0)])
+def test_loop_bench_takes_the_smaller_gain_margin_in_both_orders(tmp_path, capsys, low, high):
+    freq = frequencies()
+    write_loop_run(tmp_path, "50mv", three_pole_loop(freq, low, 1e6))
+    write_loop_run(tmp_path, "200mv", three_pole_loop(freq, high, 1e6))
+    measure.bench_loop(str(tmp_path), ["50mv", "200mv"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["gain_margin_db"]) == pytest.approx(20 * math.log10(2.0), abs=0.05)
+
+
+def test_loop_bench_with_a_missing_run_fails(tmp_path):
+    freq = frequencies()
+    write_loop_run(tmp_path, "50mv", three_pole_loop(freq, 2.0, 1e6))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path), ["50mv", "200mv"])
+
+
 def test_tian_recovers_loaded_loop_gain():
     freq = frequencies()
     gain = two_pole_loop(freq, 250.0, 80e3, 40e6)
@@ -193,6 +258,33 @@ def test_step_bench_takes_the_slower_edge_in_both_orders(tmp_path, capsys):
         measure.bench_step(str(tmp_path), [1e-6, 1.5e-6], 2e-6, 0.4e-3)
     lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("settle_ns =")]
     assert [float(line.split("=")[1]) for line in lines] == [pytest.approx(12 * math.log(1000), rel=0.02)] * 2
+
+
+def test_overshoot_of_a_ringing_step_on_both_edges(tmp_path, capsys):
+    # a step to its final value with a decaying ring, 10 mV up on the rising edge and 4 mV down on the falling
+    time = np.linspace(0, 2e-6, 20001)
+    ring = lambda edge: np.exp(-(time - edge) / 20e-9) * np.sin(2 * math.pi * 25e6 * (time - edge))
+    value = np.where(time <= 1e-6, 0.2, np.where(time <= 1.5e-6, 0.8 + 0.01 * ring(1e-6), 0.2 - 0.004 * ring(1.5e-6)))
+    write_table(tmp_path / "fullstep", {"time": time, "v(out)": value})
+    measure.bench_step(str(tmp_path), [1e-6, 1.5e-6], 2e-6, 0.6e-3, "fullstep")
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    peak = max(math.exp(-t / 20e-9) * math.sin(2 * math.pi * 25e6 * t) for t in np.linspace(0, 40e-9, 4001))
+    assert float(figures["overshoot_mv_0"]) == pytest.approx(10 * peak, rel=0.02)
+    assert float(figures["overshoot_mv_1"]) == pytest.approx(4 * peak, rel=0.02)
+    assert float(figures["overshoot_mv"]) == pytest.approx(10 * peak, rel=0.02)
+
+
+def test_overshoot_of_a_clean_step_is_small():
+    time = np.linspace(0, 2e-6, 20001)
+    for start, stop in ((0.2, 0.8), (0.8, 0.2)):
+        value = exponential_step(time, 1e-6, start, stop, 5e-9)
+        assert measure.overshoot(time, value, 1e-6, 1.5e-6) < 1e-9
+
+
+def test_overshoot_without_a_step_fails():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, np.full_like(time, 0.5), 1e-6, 1.5e-6)
 
 
 # pretrim

@@ -233,6 +233,7 @@ def test_modechange_figures(tmp_path, capsys):
     run_modechange(tmp_path, modechange_table())
     found = figures(capsys.readouterr().out)
     assert found["code_first"] == ["-5"]
+    assert found["kept_bits_first"] == ["2"]
     assert found["code_in_pd"] == ["-24"]
     assert found["code_after_wake"] == ["-5"]
     assert found["codes_differ"] == ["0"]
@@ -264,6 +265,17 @@ def test_modechange_equal_zero_codes(tmp_path, capsys):
     found = figures(capsys.readouterr().out)
     assert found["code_first"] == ["-0"]
     assert found["codes_differ"] == ["0"]
+
+
+@pytest.mark.parametrize("code, bits", [(3.0, 2), (-3.0, 2), (-24.0, 2), (16.0, 1), (-0.0, 0), (31.0, 5)])
+def test_kept_bits(code, bits):
+    assert measure.kept_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [2.5, 32.0, -40.0])
+def test_kept_bits_of_no_code_fails(code):
+    with pytest.raises(measure.MeasureError):
+        measure.kept_bits(code)
 
 
 def test_modechange_code_read_before_done_fails(tmp_path):

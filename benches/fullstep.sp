@@ -1,0 +1,23 @@
+chatrim closed-loop full-scale step, out 0.2 V to 0.8 V and back, into 2 pF
+.include $ROOT/spice/chatrim_amp.spice
+.include $ROOT/spice/chatrim.spice
+
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+vsrc src 0 pwl(0 0.05 1u 0.05 1.001u 0.2 1.5u 0.2 1.501u 0.05)
+rsrc src inp 1k
+xload out 0 cap_cmim w=36.5u l=36.5u
+xdut vdd 0 ibias 0 inp out 0 0 0 0 0 0 0 det chatrim
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(out) v(xdut.xamp.xcore.n1) v(xdut.xamp.cxb) v(xdut.xamp.cxa)
+tran 0.1n 2u 0 0.2n
+let n1 = v(xdut.xamp.xcore.n1)
+let cxb = v(xdut.xamp.cxb)
+let cxa = v(xdut.xamp.cxa)
+wrdata fullstep v(out) n1 cxb cxa
+.endc
+.end
