@@ -61,11 +61,16 @@ tester input during trim         0.125 V through 1 kOhm
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from ``signoff run signoff/chatrim.toml`` on the tree of commit acc2fb2, unless a paragraph names another run. The core (both stages and Cc) is extracted from its layout with its wiring capacitance, and the bias, DAC, switch and divider are schematics with estimated wire loads. Minimum and maximum are taken over the nine corners of the configuration: tt (1.2 V, 27 C), ss and ff at their supply ends and -40 and 85 C, and sf and fs at 1.08 V, -40 and 85 C. The typical value is tt. Rows read on 20 mismatch samples give their extremes over the samples. Input noise is an estimate from .noise in closed loop, with the 1 kOhm source kept out.
+Every figure in this section comes from ``signoff run signoff/chatrim.toml`` on commit e0b9809, unless a paragraph names another run. Every block is extracted from its layout with its wiring capacitance, and the wiring between the blocks carries the capacitance of the macro's extraction. Minimum and maximum are taken over the nine corners of the configuration: tt (1.2 V, 27 C), ss and ff at their supply ends and -40 and 85 C, and sf and fs at 1.08 V, -40 and 85 C. The typical value is tt. Rows read on 20 mismatch samples give their extremes over the samples. Input noise is an estimate from .noise in closed loop, with the 1 kOhm source kept out.
 
 .. include:: datasheet_characteristics.rst
 
 The trim logic was run through the kit's stock OpenROAD flow at a 50 MHz clock, a thousand times the tester clock. The routed block has no router violation and, with a 5 % derate, a worst setup slack of 9.57 ns and hold slack of 0.36 ns with the slow library, and 9.82 ns and 0.15 ns with the fast library (bench trim_flow of the same run). Its self-checking testbench passed 58,402 checks and its reset test found no unknown output.
+
+Large steps and stability
+-------------------------
+
+A step of inp from 0.05 to 0.2 V and back (out 0.2 to 0.8 V), through 1 kOhm into 2 pF, settles to 0.1 % within 75.9 ns (ss_hot) and overshoots by at most 0.65 mV (ff_cold, falling edge). On the rising edge the pair drives Cc with its whole tail current, and the 375 uA load, less the divider's current, lifts out faster than that at every corner, so n1 stays clear of the cascode floor. The gain margin is read wherever the loop's phase passes an odd multiple of -180 deg, because the current buffer's pair lifts the open loop by up to 3.6 dB near 280 MHz. It is at least 16.96 dB (ss_hot, inp 0.2 V).
 
 Noise by device group
 ---------------------
@@ -83,7 +88,7 @@ pd high cuts the reference at the ibias pin, so the chip's PMOS mirror that feed
 
 .. include:: datasheet_power_down.rst
 
-The current is all current from vdd with pd high, the mirror's copy into the ibias pin included, read from a transient. The wake-up time runs from pd falling until out stays within 0.1 % of its final value. At ff, 85 C and 1.32 V, a crossing that no corner runs, the power-down current is PD_CROSSING (``make crossings``).
+The current is all current from vdd with pd high, the mirror's copy into the ibias pin included, read from a transient. The wake-up time runs from pd falling until out stays within 0.1 % of its final value. At ff, 85 C and 1.32 V, a crossing that no corner runs, the power-down current is 0.42 uA (``make crossings`` on the tree of commit acc2fb2, see the crossings page).
 
 Model
 -----
@@ -94,29 +99,29 @@ model/chatrim_model.py gives the open loop as
 
 with the dominant pole p1 of the Miller capacitor, the complex pair wn and zeta that current-buffer compensation leaves, a doublet pm, zm of the mirror side, a second doublet pf, zf above it, and a right-half-plane zero zr set by the second stage's transconductance against the capacitance at n1. The loop gain T of the loop bench is fitted in the same form, and the closed loop is T/(1 + T) over the feedback factor beta0, the ratio of the loop gain to the open loop at DC. Its 0.1 % settling time is read from the step response, taken slew-limited where the linear response is faster than the slew rate. Slew comes from the tail, fold and second-stage currents. Gain error comes from the loop gain at each input and from the divider's ratio and its mismatch. Noise is a white level and a 1/f corner fitted to the .noise run. The offset sigma sums the threshold and current-factor mismatch of the pair, the fold sources and the bottom mirror through their gm over the pair's gm, from their areas and the kit's coefficients. Its draw of 200,000 parts (seed 20261225) runs the search on every part with the DAC's own atom mismatch, then adds the half LSB of mission mode.
 
-The command bench ``model`` fits these parameters at every corner from its own block runs (operating point, open loop, loop gain, .noise and the codes at the pins), on the extracted core, and runs its own transistor step. At tt: A0 70.7 dB, p1 24.2 kHz, pm 47.0 MHz, zm 55.2 MHz, pf 155 MHz, zf 291 MHz, wn 268 MHz with zeta 0.095, zr 197 MHz and beta0 0.250. The fitted loop gain puts the closed loop's slowest pole at 20.4 MHz, beside the loop's 20.8 MHz crossover.
+The command bench ``model`` fits these parameters at every corner from its own block runs (operating point, open loop, loop gain, .noise and the codes at the pins), on the extracted core, and runs its own transistor step. At tt: A0 71.5 dB, p1 22.0 kHz, pm 29.2 MHz, zm 30.6 MHz, pf 94.7 MHz, zf 161 MHz, wn 283 MHz with zeta 0.108, zr 208 MHz and beta0 0.250. The fitted loop gain puts the closed loop's slowest pole at 22.0 MHz, beside the loop's 20.8 MHz crossover.
 
 .. include:: datasheet_model.rst
 
-The model's UGF and phase margin are read at inp 0.125 V and the transistors' at the worst of three inputs. Its noise is a fit to the same .noise run, so it agrees at 1 MHz by construction. Its pre-trim sigma (0.44 mV at tt) is 3 % below the 20 transistor samples. Its output error is that of a part without mismatch, trimmed to the ideal code.
+The model's UGF is read at inp 0.125 V, and so is the transistors' beside it, the first unity crossing of the model bench's own open loop. The row model_ugf_error holds the two within 10 % at every corner, and they lie within 0.55 %. The phase margins are the model's at inp 0.125 V and the transistors' at the worst of three inputs. The model settles 8 % sooner than the transistors at tt. The closing tails agree (time constants of 7.2 and 7.1 ns), and the difference lies in the first 15 ns, where the model's single slew rate of 39.7 V/us runs ahead of the transistors. Its noise is a fit to the same .noise run, so it agrees at 1 MHz by construction. Its pre-trim sigma (0.44 mV at tt) is 15 % below the 20 transistor samples (0.52 mV), which is within the spread of a sigma read on 20 samples (design notes, Pre-trim sigma after the load change). Its output error is that of a part without mismatch, trimmed to the ideal code.
 
 Offset and trim
 ---------------
 
 .. image:: plots/offset_code.png
 
-The offset at the pins moves by 0.59 mV per code at tt, with the half LSB of mission mode on either side of the zero codes (``make trim-codes SAMPLE=0``, tt without mismatch, commit acc2fb2). The model reads one LSB as 0.49 mV at ss_cold and 0.66 mV at ss_hot. The full range is 17.8 mV either way at tt and at least 14.9 mV at ss_cold over 20 samples.
+The offset at the pins moves by 0.59 mV per code at tt, with the half LSB of mission mode on either side of the zero codes (``make trim-codes SAMPLE=0``, tt without mismatch, commit e0b9809). The model reads one LSB as 0.49 mV at ss_cold and 0.66 mV at ss_hot. The full range is at least 17.8 mV either way at tt and at least 14.8 mV at ss_cold over 20 samples.
 
 With every DAC atom drawn as its own device, no step from one code to the next differs from the mean step by more than 0.105 LSB (0.062 mV) over 20 samples at tt and 0.121 LSB (0.060 mV) at ss_cold, both at the step from +15 to +16 where the 16-atom weight hands over to the 32-atom weight. The largest departure from the line through the end codes is 0.150 LSB at tt and 0.174 LSB at ss_cold. These come from ``production/tester.py codes`` on samples 1 to 20 with the drawn and extracted DAC of commit da2f4ab, before the antenna ties were added, with the steps taken as the codes step now prints them (mean step from -31 to +31, -0 to +0 a whole step).
 
 .. image:: plots/offset_histograms.png
 
-Over 20 transistor samples at tt the pre-trim sigma is 0.45 mV and the trimmed offset lies between -0.27 and 0.24 mV. The model's draw of 200,000 parts puts the trimmed offset within 0.31 mV at tt, with a sigma of 0.17 mV, and every part within 0.6 mV at every corner. No part of the draw reaches full scale.
+Over 20 transistor samples at tt the pre-trim sigma is 0.52 mV and the trimmed offset lies between -0.26 and 0.28 mV. The model's draw of 200,000 parts puts the trimmed offset within 0.31 mV at tt, with a sigma of 0.17 mV, and every part within 0.6 mV at every corner. No part of the draw reaches full scale.
 
 Output error over mismatch
 --------------------------
 
-The divider sits outside the trim loop, so its own mismatch reaches the output untrimmed. The model takes the ratio's sigma from the kit's rppd coefficients and the units' area, 0.12 % for six 1 kOhm units (4 um by 15.2 um) over two, which is 0.96 mV at 0.8 V. It adds that to the trimmed offset and to the loop-gain error (0.16 % at tt, 0.26 % at ff_hot): the 99th percentile of the worst output error at 0.05, 0.125 and 0.2 V is 3.1 mV at tt and at most 3.5 mV over the corners (ff_hot), and every part of the draw is within 6 mV.
+The divider sits outside the trim loop, so its own mismatch reaches the output untrimmed. The model takes the ratio's sigma from the kit's rppd coefficients and the units' area, 0.12 % for six 1 kOhm units (4 um by 15.2 um) over two, which is 0.96 mV at 0.8 V. It adds that to the trimmed offset and to the loop-gain error (0.16 % at tt, 0.25 % at ff_hot): the 99th percentile of the worst output error at 0.05, 0.125 and 0.2 V is 3.1 mV at tt and at most 3.4 mV over the corners (ff_hot), and every part of the draw is within 6 mV.
 
 ``make trim-lot SAMPLES=20`` ran the tester sequence on the first 20 mismatch samples at tt, with the core extracted and every block sampled, the divider included (commit acc2fb2). Every part passed.
 
@@ -178,6 +183,10 @@ Curves
 
 .. image:: plots/step.png
 
+.. image:: plots/full_step.png
+
+The full-scale step's falling edge carries a ripple near 290 MHz while the driver slews. It is the current buffer's pair at the driver's slewing current, and it has died away before out comes within a few millivolts of its final value.
+
 The model's settling time is compared with the transistors' in the model table above.
 
 .. image:: plots/noise.png
@@ -221,12 +230,12 @@ Layout
 
 .. image:: chatrim_amp_layout.png
 
-The amplifier is delivered as the macro chatrim_amp, 242.1 um by 293.8 um (71,130 um2), with its GDS and LEF. The four leaves sit in a row above the core and are joined by Metal4 tracks and Metal3 stubs in the channel between, and the switch lies straight above the core's inm pin. The blocks take 33,138 um2 of the outline.
+The amplifier is delivered as the macro chatrim_amp, 242.1 um by 293.8 um (71,130 um2), with its GDS and LEF. The four leaves sit in a row above the core and are joined by Metal4 tracks and Metal3 stubs in the channel between, and the switch lies straight above the core's inm pin. The blocks take 33,251 um2 of the outline.
 
 ================ ========== ========== ============
 Cell             Width      Height     Area
 ================ ========== ========== ============
-chatrim_core     158.5 um   146.3 um   23,182 um2
+chatrim_core     159.3 um   146.3 um   23,295 um2
 chatrim_bias     43.8 um    64.5 um    2,828 um2
 chatrim_trimdac  51.4 um    89.6 um    4,605 um2
 chatrim_switch   28.5 um    14.7 um    418 um2
@@ -253,4 +262,4 @@ The macro carries no metal fill, and the chip's fill must keep off its outline o
 
 .. image:: chatrim_core_layout.png
 
-The core is 158.5 um by 146.3 um. The input pair, the bottom mirror pair, the NMOS cascodes and the fold sources are drawn about common centres, and Cc (52 um square) sits at the top right above the load.
+The core is 159.3 um by 146.3 um. The input pair, the bottom mirror pair, the NMOS cascodes and the fold sources are drawn about common centres, and Cc (52 um square) sits at the top right above the load.

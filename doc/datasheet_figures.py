@@ -136,6 +136,22 @@ def step_plot(spec, values, folder, corners):
     save(figure, folder, "step.png")
 
 
+def full_step_plot(spec, folder, corners):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in corners:
+        table = measure.read_table(os.path.join(spec, "fullstep", corner, "fullstep"), ["time", "v(out)"])
+        for edge, style in ((1e-6, "-"), (1.5e-6, "--")):
+            window = (table["time"] >= edge - 0.02e-6) & (table["time"] <= edge + 0.12e-6)
+            label = f"{corner}, {'rising' if edge == 1e-6 else 'falling'}"
+            axes.plot((table["time"][window] - edge) * 1e9, table["v(out)"][window], style, label=label)
+    axes.set_xlabel("time after the input edge (ns)")
+    axes.set_ylabel("out (V)")
+    axes.set_title("Closed-loop full-scale step, 0.2 to 0.8 V and back into 2 pF")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    save(figure, folder, "full_step.png")
+
+
 def read_codes(path):
     if not os.path.isfile(path):
         raise PlotError(f"{path}: missing, run make trim-codes SAMPLE=0")
@@ -376,6 +392,7 @@ def main(argv=None):
         open_loop_plot(spec, values, args.out)
         loop_gain_plot(spec, values, args.out)
         step_plot(spec, values, args.out, ["tt", "ss_hot"])
+        full_step_plot(spec, args.out, ["tt", "ff_cold"])
         code_plot(args.codes, args.out)
         histogram_plot(spec, values, args.out)
         noise_plot(spec, values, args.out)

@@ -329,3 +329,8 @@ Mode changes on a kept bit
 --------------------------
 
 The nominal part ends its search on +0, so pd_search_code had no kept magnitude bit to lose. Two things stood in the way of a mismatch seed. A pd pulse over the decisions of bits 4 and 3 alone did not disturb a positive search at all, since det is parked low in power-down and the logic then rejects the same trial bits that a small positive code rejects. The pulse now also covers the sign decision, so the disturbed search ends on -24. And no seed that signoff runs gives two kept bits: a screen of seeds 1 to 240 on an operating point built from the mode-change deck gave an offset spread of 0.41 mV against an LSB of about 0.58 mV, and the largest code was +2. signoff has no key that pins one seed of a row. benches/modechange_offset.sp runs the same sequence on a part with 1.9 mV in series with the core's inp, which the switch does not see, and its searches end on +3 (bits 1 and 0 kept).
+
+Pre-trim sigma after the load change
+------------------------------------
+
+The 20 samples at tt gave a pre-trim sigma of 0.519 mV after the load and driver change, against 0.449 mV before, while the model's sigma from the devices' own parameters stayed at 0.44 mV. The per-sample offsets of the two circuits (``signoff sim`` of the pretrim bench with 20 samples on each) are uncorrelated (r = -0.23), because the extracted core has six more fingers and the kit draws mismatch instance by instance, so every seed now falls on other devices. The two figures are two draws of 20 from the same spread, and 20 samples leave about 16 % of uncertainty in a sigma.

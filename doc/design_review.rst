@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, again later from the plan and the specification alone, a third time on the first complete circuit and the revised plan for the folded first stage, and a fourth time on the plan for the quieter first stage, the bias copies and the power-down mode. Each finding below names its failing case, the fix taken, and the bench or run that now covers it. Figures are from ``signoff run signoff/chatrim.toml`` with the core extracted from its layout, at the corners named, unless a cell says otherwise. Rows that are not met stand on the pending list.
+The plan was reviewed before any circuit was built, again later from the plan and the specification alone, a third time on the first complete circuit and the revised plan for the folded first stage, a fourth time on the plan for the quieter first stage, the bias copies and the power-down mode, and a fifth time on the circuit of commit af77143. Each finding below names its failing case, the fix taken, and the bench or run that now covers it. Figures are from ``signoff run signoff/chatrim.toml`` with the core extracted from its layout, at the corners named, unless a cell says otherwise. Rows that are not met stand on the pending list.
 
 First review
 ------------
@@ -194,3 +194,43 @@ Review of the plan beyond the specification
      - high
      - pd cuts the reference at its pin, pulls ncas, ngate and n1 to vss and every PMOS line to vdd, holds out at vss through a 3 kOhm switch and parks det low. Each copy's cascode is off in power-down.
      - pd_current at every corner (0.37 uA at ff_hot) and at ff, 85 C and 1.32 V in ``make crossings``; wake at every corner (0.64 us at ss_hot); the mode-change bench at tt; the planted fault ``tests/faults/pd_gate_line_left_out.patch``, which no longer reaches the drawn bias block and stands on the pending list.
+
+Review of af77143
+-----------------
+
+The fifth review read the circuit and its benches on commit af77143, with the core drawn. Figures in this table are from ``signoff run signoff/chatrim.toml`` on commit e0b9809, every block drawn and extracted, unless a cell names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - A full-scale step (out 0.2 to 0.8 V) overshoots at the cold and fast corners, 87.3 mV at ff_cold, because n1 falls to the cascode floor while the output slews.
+     - high
+     - The pair drives Cc with its 240 uA, faster than the 300 uA load could lift CL and Cc. The load now carries 375 uA and the driver is 25 um wide, which keeps the n1 window. Six recorded attempts (design notes, Full-scale step overshoot).
+     - fullstep bench at every corner, both edges: full_step_overshoot 0.65 mV at ff_cold (89.7 mV on 9fcb557), full_step_settling 75.9 ns at ss_hot.
+   * - A2
+     - No row holds the gain margin, which is 15.8 dB at ss_hot, while the current buffer's pair lifts the open loop above 0 dB near 280 MHz.
+     - medium
+     - The loop bench reads the gain margin at every crossing of an odd multiple of -180 deg, and the row gain_margin asks for 10 dB.
+     - loop bench at every corner: gain_margin 16.96 dB at ss_hot (15.87 dB on 9fcb557); tests of the measurement in tests/test_measure.py (three equal poles, an inversion past the first, positive feedback, the worst run in both orders).
+   * - A3
+     - The operating points of the function and pd_current benches converge only by ngspice's transient fallback.
+     - medium
+     - ibias was driven while the supply was at 0 V. The reference and the inputs now rise with the supply in the function, pd_current, trim, idd and production decks (design notes, Operating points of the benches).
+     - The run's log carries no note of a transient fallback (the run on 034ce62 noted it for the function bench); function at every corner, 1.16 mV at sf_cold.
+   * - A4
+     - The nominal part's search ends on -0, so pd_search_code never has a kept magnitude bit to lose.
+     - medium
+     - The pd pulse now covers the sign decision, so it disturbs the search. A part with 1.9 mV in series with the core's inp ends its searches on +3, since signoff can pin no mismatch seed (pending, modechange_mismatch_seed).
+     - modechange_offset at tt: pd_search_code_offset 0, offset_code_bits 2 (code +3); modechange at tt: pd_search_code 0, pd_mission_recovery 0.81 mV.
+   * - A5
+     - The model's UGF at ff_hot is 261 MHz against the transistors' 74.7 MHz.
+     - medium
+     - The open loop crosses unity three times there, and the model's search settled on the last crossing. It now takes the first (design notes, Model's UGF at ff_hot).
+     - model bench at every corner: model_ugf_error 0.55 % at ff_cold, 0.22 % at ff_hot; tests in tests/test_model.py.

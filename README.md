@@ -21,32 +21,37 @@ chatrim is an offset-trimmed two-stage CMOS operational amplifier on the IHP SG1
 
 ## Results
 
-Every figure below comes from `signoff run signoff/chatrim.toml` on the tree of commit acc2fb2, where the core (both stages and Cc) is extracted from its layout with its wiring capacitance and the other blocks are schematics with estimated wire loads. signoff labels such rows "on the schematic" because the benches also hold the schematic blocks. The configuration runs the four corners of the specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 C), a fast and hot corner at 1.08 V (ff_hot, kept from the crossings), and four skewed corners (sf and fs at 1.08 V, -40 and 85 C). The model's figures are marked as such. The datasheet, doc/datasheet.rst, gives every row's minimum, typical and maximum and the curves.
+Every figure below comes from `signoff run signoff/chatrim.toml` on commit e0b9809, where every block is drawn, each is extracted from its layout with its wiring capacitance, and the wire loads between them are those of the macro's extraction. The configuration runs the four corners of the specification (tt; ss at 1.08 V, -40 and 85 C; ff at 1.32 V, -40 C), a fast and hot corner at 1.08 V (ff_hot, kept from the crossings), and four skewed corners (sf and fs at 1.08 V, -40 and 85 C). The model's figures are marked as such. The datasheet, doc/datasheet.rst, gives every row's minimum, typical and maximum and the curves.
 
 | Row | Limit | Worst | Where | Design goal | Status |
 |---|---|---|---|---|---|
-| open-loop DC gain (worst of out 0.2, 0.5, 0.8 V) | at least 60 dB | 63.7 dB (67.8 dB at tt) | ff_hot, out 0.2 V | 62 dB at every corner, 66 dB missed at the hot corners | met |
-| open-loop unity-gain frequency | at least 50 MHz | 62.2 MHz (78.2 MHz at tt) | fs_hot | 55 MHz | met |
-| loop phase margin, divider closed | at least 60 deg | 67.8 deg (74.0 deg at tt) | ff_cold | 65 deg | met |
-| 0.3 to 0.7 V step settled to 0.1 % | at most 150 ns | 75.5 ns (55.3 ns at tt) | ss_hot | 110 ns | met |
-| function, error against 4 x input after trim | at most 6 mV | 1.20 mV at tt, 1.20 mV worst | ss_hot | | met |
-| offset after trim, 20 samples | within 0.6 mV | -0.27 to 0.24 mV | tt | 0.45 mV | met |
-| pre-trim offset sigma, 20 samples (reported) | none | 0.45 mV at tt, 0.48 mV worst | | | reported |
-| trim range, full positive code | at least 12 mV | 14.9 mV | ss_cold | 13 mV | met |
-| trim range, full negative code | at most -12 mV | -14.9 mV | ss_cold | 13 mV | met |
-| pre-trim sigma over the smaller range | at most 0.25 | 0.031 | ff_cold | | met |
-| supply current, mission mode | at most 1.5 mA | 0.998 mA | tt | at most 1.2 mA | met |
+| open-loop DC gain (worst of out 0.2, 0.5, 0.8 V) | at least 60 dB | 64.1 dB (68.2 dB at tt) | ff_hot | 62 dB at every corner, 66 dB missed at the hot corners | met |
+| open-loop unity-gain frequency | at least 50 MHz | 61.5 MHz (77.1 MHz at tt) | fs_hot | 55 MHz | met |
+| loop phase margin, divider closed | at least 60 deg | 68.9 deg (75.0 deg at tt) | ff_cold | 65 deg | met |
+| loop gain margin, divider closed (own row) | at least 10 dB | 16.96 dB (17.69 dB at tt) | ss_hot | | met |
+| 0.3 to 0.7 V step settled to 0.1 % | at most 150 ns | 75.3 ns (54.9 ns at tt) | ss_hot | 110 ns | met |
+| 0.2 to 0.8 V step settled to 0.1 % (own row) | at most 150 ns | 75.9 ns (55.5 ns at tt) | ss_hot | | met |
+| 0.2 to 0.8 V step, overshoot (own row) | at most 6 mV | 0.65 mV (0.10 mV at tt) | ff_cold, falling edge | | met |
+| function, error against 4 x input after trim | at most 6 mV | 1.12 mV at tt, 1.16 mV worst | sf_cold | | met |
+| offset after trim, 20 samples | within 0.6 mV | -0.26 to 0.28 mV | tt | 0.45 mV | met |
+| pre-trim offset sigma, 20 samples (reported) | none | 0.52 mV at tt, 0.55 mV worst | | | reported |
+| trim range, full positive code | at least 12 mV | 14.87 mV | ss_cold | 13 mV | met |
+| trim range, full negative code | at most -12 mV | -14.78 mV | ss_cold | 13 mV | met |
+| pre-trim sigma over the smaller range | at most 0.25 | 0.035 | ff_cold | | met |
+| supply current, mission mode | at most 1.5 mA | 1.075 mA | tt | at most 1.2 mA | met |
 | input pair headroom at inp 0.05 V (own row) | at least 0.05 V | 0.126 V | sf_cold | | met |
-| n1-side cascode headroom (own row) | at least 0.05 V | 0.074 V | ff_hot, inp 0.2 V | | met |
-| fold source and cascode headroom (own row) | at least 0.05 V | 0.059 V | ss_cold, inp 0.05 V | | met |
-| second-stage load headroom at out 0.8 V (own row) | at least 0.05 V | 0.091 V | ff_hot | | met |
+| n1-side cascode headroom (own row) | at least 0.05 V | 0.083 V | ff_hot, inp 0.2 V | | met |
+| fold source and cascode headroom (own row) | at least 0.05 V | 0.058 V | ss_cold, inp 0.05 V | | met |
+| second-stage load headroom at out 0.8 V (own row) | at least 0.05 V | 0.090 V | ff_hot | | met |
 | bias lines against their design (own row) | within 5 % | 1.31 % | ff_hot | | met |
-| power-down current, reference included (own row) | at most 1 uA | 0.37 uA (0.015 uA at tt) | ff_hot | | met |
-| wake-up from power-down to 0.1 % (own row) | at most 5 us | 0.64 us (0.58 us at tt) | ss_hot | 2 us at tt | met |
-| mode changes with the trim logic (own rows, tt) | recovery 6 mV, same code, no extra current | 0.85 mV, same code, -0.002 uA | tt | | met |
+| power-down current, reference included (own row) | at most 1 uA | 0.38 uA (0.015 uA at tt) | ff_hot | | met |
+| wake-up from power-down to 0.1 % (own row) | at most 5 us | 0.65 us (0.58 us at tt) | ss_hot | 2 us at tt | met |
+| mode changes with the trim logic (own rows, tt) | recovery 6 mV, same code, no extra current | 0.81 mV, same code, -0.001 uA | tt | | met |
+| mode changes on a part whose code keeps two bits (own rows, tt) | same code, two kept bits | same code (+3), two bits | tt | | met |
 | input noise at 1 MHz (stretch, .noise estimate) | at most 12 nV/rtHz | 9.83 at tt, 11.39 worst | ss_hot | | met, printed only |
-| supply rejection at 1 MHz (stretch) | at least 40 dB | 48.9 dB at tt, 46.3 dB worst | sf_hot | | met, printed only |
-| model 0.1 % settling against the transistor step | within 15 % | 2.13 % at tt (0.25 to 8.9 % over the corners, printed only) | tt | | met |
+| supply rejection at 1 MHz (stretch) | at least 40 dB | 48.7 dB at tt, 46.1 dB worst | sf_hot | | met, printed only |
+| model 0.1 % settling against the transistor step | within 15 % | 8.31 % at tt (0.98 to 11.9 % over the corners, printed only) | tt | | met |
+| model UGF against the transistors' open loop (own row) | within 10 % | 0.55 % (0.15 % at tt) | ff_cold | | met |
 | model, parts within 0.6 mV after trim, 200,000 drawn (own row) | at least 99.9 % | 100 % | every corner | | met |
 | trim logic bench, failed checks | 0 | 0 of 58,402 | Icarus | | met |
 | reset test, unknown outputs | 0 | 0 | Icarus | | met |
@@ -62,9 +67,9 @@ The input noise by device group, from the same run (nV/rtHz at the input, 1 MHz)
 | ss_hot | 11.39 | 5.50 | 6.00 | 5.35 | 5.74 | 1.16 | 0.70 |
 | ff_hot | 11.05 | 5.40 | 5.91 | 5.40 | 5.21 | 1.05 | 0.69 |
 
-The mode-change rows run on the part without mismatch, whose search ends on code -0 both times, so the comparison of codes does not exercise a kept magnitude bit. The gain goal of 66 dB is missed at out 0.2 V at the hot corners, where the second-stage device sits at its knee (doc/design_notes.rst, Folded first stage).
+The locked mode-change rows run on the part without mismatch, whose search ends on +0, and signoff can pin no mismatch seed, so the rows pd_search_code_offset and offset_code_bits run the same sequence on a part with 1.9 mV in series with the core's inp, whose search keeps bits 1 and 0 (design notes, Mode changes on a kept bit). The gain goal of 66 dB is missed at out 0.2 V at the hot corners, where the second-stage device sits at its knee (doc/design_notes.rst, Folded first stage).
 
-With every block drawn, `signoff run signoff/chatrim.toml` on commit c4fcacc (each block extracted, the measured wire loads between them) meets every row at every corner, and the figures move little from those above, where only the core was drawn:
+When the blocks were first drawn, `signoff run signoff/chatrim.toml` on commit c4fcacc (each block extracted, the measured wire loads between them) met every row at every corner, and the figures moved little from those of acc2fb2, where only the core was drawn:
 
 | Row | Blocks as schematics (acc2fb2) | Blocks drawn (c4fcacc) |
 |---|---|---|
@@ -83,16 +88,16 @@ With every block drawn, `signoff run signoff/chatrim.toml` on commit c4fcacc (ea
 | supply rejection at 1 MHz, worst (stretch) | 46.3 dB | 46.1 dB |
 | model settling against the transistors, worst | 8.9 % | 9.21 % |
 
-Each drawn block and the macro have a configuration of their own, which checks the cell with the kit's DRC deck and LVS and runs its one locked row with that cell extracted and the other blocks loaded as schematics (the macro runs whole). From the runs of `make test` on commit c4fcacc, each ends in SIGNOFF PASS:
+Each drawn block and the macro have a configuration of their own, which checks the cell with the kit's DRC deck and LVS and runs its one locked row with that cell extracted and the other blocks loaded as schematics (the macro runs whole). From `signoff run` of each configuration on the tree of commit e0b9809, each ends in SIGNOFF PASS:
 
 | Configuration | Locked row | Worst | Where | Limit |
 |---|---|---|---|---|
-| signoff/chatrim_core.toml | core_ugf | 62.6 MHz (78.2 MHz at tt) | ss_hot | at least 50 MHz |
-| signoff/chatrim_bias.toml | bias_ugf | 62.7 MHz | ss_hot | at least 50 MHz |
+| signoff/chatrim_core.toml | core_ugf | 61.7 MHz (77.0 MHz at tt) | ss_hot | at least 50 MHz |
+| signoff/chatrim_bias.toml | bias_ugf | 61.9 MHz | ss_hot | at least 50 MHz |
 | signoff/chatrim_trimdac.toml | trimdac_range_pos | 17.87 mV over 20 samples | tt | at least 12 mV |
-| signoff/chatrim_switch.toml | switch_function_typ | 1.20 mV | tt | at most 6 mV |
-| signoff/chatrim_divider.toml | divider_settling | 75.7 ns | ss_hot | at most 150 ns |
-| signoff/chatrim_amp.toml | amp_phase_margin | 67.6 deg (4 corners up to 78.5 deg) | ff_cold | at least 60 deg |
+| signoff/chatrim_switch.toml | switch_function_typ | 1.12 mV | tt | at most 6 mV |
+| signoff/chatrim_divider.toml | divider_settling | 75.5 ns | ss_hot | at most 150 ns |
+| signoff/chatrim_amp.toml | amp_phase_margin | 68.9 deg (4 corners up to 79.5 deg) | ff_cold | at least 60 deg |
 
 `signoff/pending` lists every row and part that is not met or not built, with its reason, and CI prints it.
 
@@ -120,8 +125,8 @@ make test    # every block's layout and the macro, pytest, the own rule and ante
 | Block | File | Contents |
 |---|---|---|
 | bias | spice/chatrim_bias.spice | low-voltage cascoded 10 uA reference (shared cascode line ncas), copies of 5 um fingers each with its cascode (tail 10 uA, load 30 uA, fold 10 uA, DAC 10 uA), plain cascode gate copies, wide-swing tail and fold references, the power-down switches |
-| input stage | spice/chatrim_stage1.spice | 240 uA cascoded PMOS tail, PMOS pair 480 um by 1 um with bulks at vdd, 150 uA cascoded PMOS fold sources, NMOS cascode mirror (520 um by 2 um bottom pair, 240 um by 2 um cascodes) |
-| second stage | spice/chatrim_stage2.spice | NMOS common source 20 um by 0.13 um, one 360 um by 1 um PMOS load (300 uA), the power-down pull-down of n1 |
+| input stage | spice/chatrim_stage1.spice | 240 uA cascoded PMOS tail, PMOS pair 480 um by 1 um with bulks at vdd, 160 uA cascoded PMOS fold sources, NMOS cascode mirror (520 um by 2 um bottom pair, 240 um by 2 um cascodes) |
+| second stage | spice/chatrim_stage2.spice | NMOS common source 25 um by 0.13 um, one 450 um by 1 um PMOS load (375 uA), the power-down pull-down of n1 |
 | core | spice/chatrim_core.spice | both stages and the 4.1 pF Cc, top plate on out and bottom plate on cxb |
 | trim DAC | spice/chatrim_trimdac.spice | binary sources of 2 to 32 atoms (one LSB is two atoms of 0.63 uA), a one-atom half LSB in mission mode, NMOS steering sized with each weight |
 | switch | spice/chatrim_switch.spice | three transmission gates, the mode inverter, the detector park devices, the inverter pair and the power-down switch on out |
@@ -141,13 +146,13 @@ make test    # every block's layout and the macro, pytest, the own rule and ante
 
 Every block is drawn by its own gdstk script under `layout/`, which reads each width, length, finger count and capacitor size from the block's netlist and imports the drawing steps (the canvas that keeps each shape's net, rows of fingers with their dummies and tracks, ties, wells and the kit's PCells through KLayout's Python) from `layout/drawing.py`. Each leaf brings every port down to its lower edge as a labelled Metal3 trunk. `make layout` writes every GDS under build/gds and the macro's LEF under build/lef, and `make layout-png` renders the pictures below.
 
-The core is drawn by `layout/chatrim_core.py`, which reads every width, length and finger count and the size of Cc from the three core netlists, draws the transistors and wiring with gdstk, and takes the MIM from the kit's PCell through KLayout's Python. It writes build/gds/chatrim_core.gds, 158.5 um by 146.3 um (23,182 um2). The input pair is an ABAB/BABA array over two rows beside the tail, and the bottom mirror pair is an ABBA/BAAB array over two rows centred under the pair, so that cxa and cxb run down its middle. The NMOS cascodes, the fold cascodes and the fold sources are ABBA rows, and the load sits above the fold sources in their well. Every row ends in dummies tied to its rail, p+ tie strips run between the NMOS rows and split each two-row array, and a tie ring surrounds each n-well. Cc sits at the top right above the load, with its bottom plate on cxb. The power-down switch of n1 sits above the driver, with its drain on the driver's gate line. Trunks are sized for their branch currents at 0.5 mA/um. Every port is labelled on Metal3 at the cell's edge, and n1, a and tail carry labels for the benches' probes. `make layout-png` renders the picture below.
+The core is drawn by `layout/chatrim_core.py`, which reads every width, length and finger count and the size of Cc from the three core netlists, draws the transistors and wiring with gdstk, and takes the MIM from the kit's PCell through KLayout's Python. It writes build/gds/chatrim_core.gds, 159.3 um by 146.3 um (23,295 um2). The input pair is an ABAB/BABA array over two rows beside the tail, and the bottom mirror pair is an ABBA/BAAB array over two rows centred under the pair, so that cxa and cxb run down its middle. The NMOS cascodes, the fold cascodes and the fold sources are ABBA rows, and the load sits above the fold sources in their well. Every row ends in dummies tied to its rail, p+ tie strips run between the NMOS rows and split each two-row array, and a tie ring surrounds each n-well. Cc sits at the top right above the load, with its bottom plate on cxb. The power-down switch of n1 sits above the driver, with its drain on the driver's gate line. Trunks are sized for their branch currents at 0.5 mA/um. Every port is labelled on Metal3 at the cell's edge, and n1, a and tail carry labels for the benches' probes. `make layout-png` renders the picture below.
 
 The bias block keeps the reference and the NMOS copies on ngate in one interdigitated row with dummies at both ends (xnload, xntail, xnfold, xnref, xndac, xnload, xnload), so that each copy sees the reference's surroundings, with the cascode rows above it and the PMOS diodes in one n-well above those. The rppd that sets the cascode line runs straight up the right edge. The trim DAC draws its 63 atoms and one spare dummy in an 8 by 8 array inside a ring of 36 dummies. The 32-atom weight takes a checkerboard, the 16, 8 and 4-atom weights sit in pairs mirrored through the centre, and the two LSB atoms and the half-LSB atom sit at the centre, so every weight's centroid lies at or within half a pitch of the array's centre. The steering switches and the code inverters sit below the array, with cxa and cxb side by side. The switch places the mission gate (xmn1) beside the inm pin, with inm on its eight inner drain columns. The divider draws its ten rppd units in one row (dummy, xr1, xr2, xr3, xr8, xr7, xr6, xr5, xr4, dummy), so the lower leg sits at the centre, with Cf to the right and tap kept along the lower edge, away from out.
 
 | Cell | Width | Height | Area |
 |---|---|---|---|
-| chatrim_core | 158.5 um | 146.3 um | 23,182 um2 |
+| chatrim_core | 159.3 um | 146.3 um | 23,295 um2 |
 | chatrim_bias | 43.8 um | 64.5 um | 2,828 um2 |
 | chatrim_trimdac | 51.4 um | 89.6 um | 4,605 um2 |
 | chatrim_switch | 28.5 um | 14.7 um | 418 um2 |
