@@ -122,18 +122,22 @@ def loop_gain_plot(spec, values, folder):
                 (freq, measured), (freq[band], predicted), phase_line=-180)
 
 
+def step_axes(figure, axes, title, folder, name):
+    axes.set_xlabel("time after the input edge (ns)")
+    axes.set_ylabel("out (V)")
+    axes.set_title(title)
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    save(figure, folder, name)
+
+
 def step_plot(spec, values, folder, corners):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in corners:
         table = measure.read_table(os.path.join(spec, "step", corner, "step"), ["time", "v(out)"])
         window = (table["time"] >= 0.98e-6) & (table["time"] <= 1.12e-6)
         axes.plot((table["time"][window] - 1e-6) * 1e9, table["v(out)"][window], label=f"transistors, {corner}")
-    axes.set_xlabel("time after the input edge (ns)")
-    axes.set_ylabel("out (V)")
-    axes.set_title("Closed-loop step, 0.3 to 0.7 V into 2 pF")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
-    save(figure, folder, "step.png")
+    step_axes(figure, axes, "Closed-loop step, 0.3 to 0.7 V into 2 pF", folder, "step.png")
 
 
 def full_step_plot(spec, folder, corners):
@@ -144,12 +148,7 @@ def full_step_plot(spec, folder, corners):
             window = (table["time"] >= edge - 0.02e-6) & (table["time"] <= edge + 0.12e-6)
             label = f"{corner}, {'rising' if edge == 1e-6 else 'falling'}"
             axes.plot((table["time"][window] - edge) * 1e9, table["v(out)"][window], style, label=label)
-    axes.set_xlabel("time after the input edge (ns)")
-    axes.set_ylabel("out (V)")
-    axes.set_title("Closed-loop full-scale step, 0.2 to 0.8 V and back into 2 pF")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
-    save(figure, folder, "full_step.png")
+    step_axes(figure, axes, "Closed-loop full-scale step, 0.2 to 0.8 V and back into 2 pF", folder, "full_step.png")
 
 
 def read_codes(path):
