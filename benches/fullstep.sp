@@ -13,11 +13,8 @@ xdut vdd 0 ibias 0 inp out 0 0 0 0 0 0 0 det chatrim
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(out) v(xdut.xamp.xcore.n1) v(xdut.xamp.cxb) v(xdut.xamp.cxa)
+save v(out)
 tran 0.1n 2u 0 0.2n
-let n1 = v(xdut.xamp.xcore.n1)
-let cxb = v(xdut.xamp.cxb)
-let cxa = v(xdut.xamp.cxa)
-wrdata fullstep v(out) n1 cxb cxa
+wrdata fullstep v(out)
 .endc
 .end

@@ -30,6 +30,7 @@ READ_TIME = 201e-6
 MISSION_LEVELS = [0.125, 0.05, 0.2]
 MISSION_WINDOW = 15e-6
 MISSION_START = 40e-6
+SUPPLY_RAMP = 5e-6
 OFFSET_LEVEL = 0.125
 SETTLE_SPAN = 5e-6
 SETTLE_LIMIT = 0.02e-3
@@ -344,7 +345,8 @@ def mission_times(levels=MISSION_LEVELS, start=MISSION_START, window=MISSION_WIN
 
 
 def mission_source(levels=MISSION_LEVELS, start=MISSION_START, window=MISSION_WINDOW):
-    points = [f"0 {levels[0]}"]
+    # the input rises with the verify deck's supply, from an unpowered part
+    points = ["0 0", f"{SUPPLY_RAMP:g} {levels[0]}"]
     for index in range(1, len(levels)):
         edge = start + (index - 1) * window
         points += [f"{edge:.6g} {levels[index - 1]}", f"{edge + 1e-9:.9g} {levels[index]}"]

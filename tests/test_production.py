@@ -82,7 +82,7 @@ def test_error_over_limit_fails():
 
 
 def test_samples_fall_before_each_input_step():
-    assert tester.mission_source() == "0 0.125 4e-05 0.125 4.0001e-05 0.05 5.5e-05 0.05 5.5001e-05 0.2"
+    assert tester.mission_source() == "0 0 5e-06 0.125 4e-05 0.125 4.0001e-05 0.05 5.5e-05 0.05 5.5001e-05 0.2"
     assert [round(when * 1e6, 3) for when in tester.mission_times()] == [39.9, 54.9, 69.9]
 
 
