@@ -14,6 +14,8 @@ KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
 include rtl/build.mk
 include production/production.mk
+include views/views.mk
+include views/xschem/xschem.mk
 
 .PHONY: all main test pytest signoff sizing crossings layout layout-png kit-rules antenna extract wire-loads wire-loads-check flow tools clean trim trim-verify trim-lot trim-drift trim-codes
 
@@ -23,13 +25,13 @@ all: rtl layout
 main: tools rtl layout
 	$(SIGNOFF) sim signoff/chatrim.toml function --corner tt
 
-test: tools rtl layout pytest kit-rules antenna wire-loads-check signoff
+test: tools rtl layout views pytest kit-rules antenna wire-loads-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the whole circuit beside the blocks' and the macro's configurations, one after another, each into its log
-signoff: tools rtl layout
+signoff: tools rtl layout views
 	@mkdir -p build/runs
 	@( $(SIGNOFF) run signoff/chatrim.toml > build/runs/chatrim.log 2>&1; echo $$? > build/runs/chatrim.status ) & \
 	for config in $(filter-out signoff/chatrim.toml,$(CONFIGS)); do \
@@ -100,7 +102,7 @@ flow:
 	$(PYTHON) flow/trim_flow.py
 
 tools:
-	@for tool in ngspice iverilog klayout $(SIGNOFF) $(PYTHON_EXE); do \
+	@for tool in ngspice iverilog klayout openvaf xschem $(SIGNOFF) $(PYTHON_EXE); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || \

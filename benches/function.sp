@@ -25,7 +25,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(inp) v(xdut.xamp.inm) v(out) v(trim_en) v(det) v(done) v(out5) v(out4) v(out3) v(out2) v(out1) v(out0)
-tran 20n 295u 0 20n
+* steps of at most 100 ns: 20 ns gave the same code and output errors to 0.1 uV at tt, in 2.6 times the time
+tran 20n 295u 0 100n
 let trim = v(trim_en)
 let done = v(done)
 let sign = v(out5)

@@ -153,6 +153,28 @@ def settling_time(time, value, start, stop, band):
     return settled - start
 
 
+def edge_slope(time, value, start, stop, low=0.2, high=0.8):
+    """Slope in V/s of the edge after start, between low and high of the way from the level at
+    start to the level at stop; negative on a falling edge."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise MeasureError("too few points in the edge's window")
+    t, v = time[window], value[window]
+    first, last = v[0], v[-1]
+    if abs(last - first) <= 0:
+        raise MeasureError("no edge in the window")
+    progress = (v - first) / (last - first)
+    times = []
+    for fraction in (low, high):
+        past = np.nonzero(progress >= fraction)[0]
+        if len(past) == 0 or past[0] == 0:
+            raise MeasureError(f"the edge never passes {fraction:g} of its swing")
+        index = past[0]
+        share = (fraction - progress[index - 1]) / (progress[index] - progress[index - 1])
+        times.append(t[index - 1] + share * (t[index] - t[index - 1]))
+    return (high - low) * (last - first) / (times[1] - times[0])
+
+
 def sample_at(time, value, when):
     if when < time[0] or when > time[-1]:
         raise MeasureError(f"{when} s is outside the run")

@@ -27,6 +27,8 @@ option numdgt=7
 op
 let offset = 1000*(v(inp) - v(xdut.xamp.inm))
 echo "offset_zero_positive = $&offset"
+let beta = v(xdut.tap)/v(out)
+echo "feedback_factor = $&beta"
 alterparam sign=1
 reset
 op

@@ -27,6 +27,9 @@ foreach level 50mv 125mv 200mv
   echo "out_$level = $&v(out)"
   if $level eq 125mv
     echo "carea = $&v(carea)"
+    let supply = -i(vdd)
+    echo "vbias = $&v(ibias)"
+    echo "supply = $&supply"
 * probes
   end
   ac dec 20 10 10g

@@ -14,9 +14,11 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "views"))
 
 import chatrim_model as model  # noqa: E402
 import measure  # noqa: E402
+import vamodel  # noqa: E402
 
 LEVELS = {"50mv": 0.05, "125mv": 0.125, "200mv": 0.2}
 TRIM_LEVEL = 0.125
@@ -27,6 +29,15 @@ OFFSET_LIMIT = 0.6e-3
 STEP = 0.4
 STEP_EDGES = (1e-6, 1.5e-6)
 STEP_STOP = 2e-6
+FULL_STEP_EDGES = (1e-6, 1.5e-6)
+FULL_STEP_STOP = 2e-6
+PD_WINDOW = (20e-6, 40e-6)
+WAKE_RUNS = ("50mv", "200mv")
+WAKE_FRACTION = 1e-3
+NOISE_AT = 1e6
+# the network is fitted up to this many times the loop's crossover
+NETWORK_SPAN = 5
+TYPICAL = "tt"
 PRETRIM_FIGURES = ["offset_zero_positive", "offset_zero_negative", "offset_full_positive", "offset_full_negative"]
 FIT_SPAN = 2.5
 DEVICE_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -221,26 +232,33 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     args = parser.parse_args(argv)
     try:
-        for name in ("folder", "header", "netlist"):
+        for name in ("folder", "header", "netlist", "corner"):
             if not getattr(args, name):
                 raise BenchError(f"no {name} (SIGNOFF_{name.upper()} or --{name})")
         if not args.vdd > 0:
             raise BenchError("no supply voltage (SIGNOFF_VDD or --vdd)")
-        figures = run(args.folder, args.header, args.netlist, args.vdd)
-    except (BenchError, model.ModelError, measure.MeasureError) as error:
+        # the card's figures are printed ahead of the view's check, so that a stale card can be made again
+        figures, view = run(args.folder, args.header, args.netlist, args.vdd, args.corner)
+        emit_all(figures)
+        emit_all(view())
+    except (BenchError, model.ModelError, measure.MeasureError, vamodel.ViewError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    for name, value, digits in figures:
-        if not math.isfinite(value):
-            print(f"model bench: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.{digits}g}")
     return 0
 
 
-def run(folder, header, netlist, vdd):
+def emit_all(figures):
+    for name, value, digits in figures:
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+    for name, value, digits in figures:
+        print(f"{name} = {value:.{digits}g}")
+
+
+def run(folder, header, netlist, vdd, corner):
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     if not os.path.isfile(kit):
         raise BenchError(f"{kit}: missing")
@@ -282,18 +300,202 @@ def run(folder, header, netlist, vdd):
         (measure.complex_column(current, "if"), measure.complex_column(current, "ib")))
     run_deck(folder, "noise", open(os.path.join(ROOT, "benches", "noise.sp")).read(), header, netlist)
     noise = measure.read_table(os.path.join(folder, "noise"), ["frequency", "inoise_spectrum"])
-    pretrim_log = run_deck(folder, "pretrim", open(os.path.join(ROOT, "benches", "pretrim.sp")).read(),
-                           header, netlist)
+    pretrim_log = run_deck(folder, "pretrim", read(ROOT, "benches", "pretrim.sp"), header, netlist)
     codes = {name: value * 1e-3 for name, value in measure.read_figures(pretrim_log, PRETRIM_FIGURES).items()}
 
     # the transistors' own step
-    run_deck(folder, "step", open(os.path.join(ROOT, "benches", "step.sp")).read(), header, netlist)
-    step_table = measure.read_table(os.path.join(folder, "step"), ["time", "v(out)"])
+    run_deck(folder, "step", read(ROOT, "benches", "step.sp"), header, netlist)
+    transistor_settle = step_settle(folder)
+    figures = figures_of(groups, other, values, responses, loop_gain, noise, codes, circuits,
+                         found["carea"], atom_sigma, transistor_settle)
+
+    # what the view's card takes from the transistors, beyond the fits
+    supply = measure.read_figures(blocks_log, ["vbias", "supply"])
+    legs = measure.read_figures(run_deck(folder, "divider", read(ROOT, "model", "divider.sp"), header, netlist),
+                                ["divider_upper", "divider_lower"])
+    rails = measure.read_figures(run_deck(folder, "rails", read(ROOT, "model", "rails.sp"), header, netlist),
+                                 ["rail_low", "rail_high"])
+    if rails["rail_low"] >= rails["rail_high"]:
+        raise BenchError("the positive full-scale code drives out high in trim mode, against the view's sign")
+    detector = measure.read_figures(pretrim_log, ["detector_threshold"])["detector_threshold"]
+    run_deck(folder, "fullstep", read(ROOT, "benches", "fullstep.sp"), header, netlist)
+    transistors = {
+        "loop": (responses["125mv"]["frequency"], loop_gain),
+        "settle": transistor_settle,
+        "slopes": edge_slopes(folder),
+        "noise": measure.log_interp(noise["frequency"], noise["inoise_spectrum"], NOISE_AT),
+    }
+    if corner == TYPICAL:
+        run_deck(folder, "pd_current", read(ROOT, "benches", "pd_current.sp"), header, netlist)
+        run_deck(folder, "wake", read(ROOT, "benches", "wake.sp"), header, netlist)
+        transistors["pd_current"], transistors["wake"] = power_down(folder)
+    run_deck(folder, "loop_pins", read(ROOT, "views", "loop_pins.sp"), header, netlist)
+    figures += card_figures(responses["125mv"], loop_gain, pins_response(folder), legs, rails, supply, codes,
+                            detector, noise, transistors["slopes"])
+
+    # the committed card beside the transistors
+    return figures, lambda: view_figures(folder, header, corner, transistors)
+
+
+def read(*parts):
+    with open(os.path.join(*parts)) as handle:
+        return handle.read()
+
+
+def step_settle(folder):
+    """0.1 % settling of the step bench's output, worst of its two edges."""
+    table = measure.read_table(os.path.join(folder, "step"), ["time", "v(out)"])
     ends = STEP_EDGES[1:] + (STEP_STOP,)
-    transistor_settle = max(measure.settling_time(step_table["time"], step_table["v(out)"], edge, end,
-                                                  STEP * model.SETTLE_BAND) for edge, end in zip(STEP_EDGES, ends))
-    return figures_of(groups, other, values, responses, loop_gain, noise, codes, circuits,
-                      found["carea"], atom_sigma, transistor_settle)
+    return max(measure.settling_time(table["time"], table["v(out)"], edge, end, STEP * model.SETTLE_BAND)
+               for edge, end in zip(STEP_EDGES, ends))
+
+
+def pins_response(folder):
+    """Frequencies, out over inp, and inp over the source, from the pins' closed-loop run."""
+    table = measure.read_table(os.path.join(folder, "loop_pins"),
+                               ["frequency", "closed.re", "closed.im", "source.re", "source.im"])
+    return table["frequency"], measure.complex_column(table, "closed"), measure.complex_column(table, "source")
+
+
+def edge_slopes(folder):
+    """Rising and falling slopes of the full-scale step, 20 to 80 % of each edge, in V/s."""
+    table = measure.read_table(os.path.join(folder, "fullstep"), ["time", "v(out)"])
+    rise = measure.edge_slope(table["time"], table["v(out)"], FULL_STEP_EDGES[0], FULL_STEP_EDGES[1])
+    fall = -measure.edge_slope(table["time"], table["v(out)"], FULL_STEP_EDGES[1], FULL_STEP_STOP)
+    if rise <= 0 or fall <= 0:
+        raise BenchError("the full-scale step's edges run the wrong way")
+    return rise, fall
+
+
+def power_down(folder):
+    """Supply current in power-down (A) and the wake time (s), worst of the two inputs, as their benches read them."""
+    table = measure.read_table(os.path.join(folder, "pd_current"), ["time", "supply", "v(vdd)", "v(pd)"])
+    current = measure.pd_supply_current(table["time"], table["supply"], table["v(vdd)"], table["v(pd)"], *PD_WINDOW)
+    times = []
+    for run in WAKE_RUNS:
+        table = measure.read_table(os.path.join(folder, f"wake_{run}"), ["time", "v(out)", "v(pd)", "v(vdd)"])
+        times.append(measure.wake_time(table["time"], table["v(out)"], table["v(pd)"], table["v(vdd)"],
+                                       WAKE_FRACTION))
+    return current, max(times)
+
+
+def card_figures(middle, loop_gain, pins, legs, rails, supply, codes, detector, noise, slopes):
+    """What views/make_cards.py writes into the corner's card, printed with six digits."""
+    freq = middle["frequency"]
+    gain = measure.complex_column(middle, "gain")
+    loop, _, _ = open_loop_fit(middle)
+    _, crossover = measure.phase_margin(freq, loop_gain)
+    upper, lower = legs["divider_upper"], legs["divider_lower"]
+    pins_freq, closed, into = pins
+    if not np.allclose(pins_freq, freq):
+        raise BenchError("the pins' run and the open-loop run have different frequencies")
+    fitted = loop(2j * math.pi * freq)
+    network, misfit = vamodel.fit_network(freq, fitted, closed, into, loop_gain, upper, lower,
+                                          NETWORK_SPAN * crossover)
+    params = dict(network, rtop=upper, rbot=lower)
+    card_pm, card_crossover = measure.phase_margin(freq, vamodel.network(freq, fitted, params)[2])
+    pm, _ = measure.phase_margin(freq, loop_gain)
+    offset, range_pos, range_neg, _ = measure.pretrim(*(codes[name] for name in PRETRIM_FIGURES))
+    white, corner = model.fit_noise(noise["frequency"], noise["inoise_spectrum"])
+    hz = lambda value: value / 2 / math.pi
+    return [
+        ("card_a0", loop.a0, 6),
+        ("card_p1_hz", hz(loop.p1), 6),
+        ("card_pm_hz", hz(loop.pm), 6),
+        ("card_zm_hz", hz(loop.zm), 6),
+        ("card_pf_hz", hz(loop.pf), 6),
+        ("card_zf_hz", hz(loop.zf), 6),
+        ("card_wn_hz", hz(loop.wn), 6),
+        ("card_zeta", loop.zeta, 6),
+        ("card_zr_hz", hz(loop.zr), 6),
+        ("card_rtop_ohm", upper, 6),
+        ("card_rbot_ohm", lower, 6),
+        ("card_cf_ff", network["cf"] * 1e15, 6),
+        ("card_rswitch_ohm", network["rswitch"], 6),
+        ("card_cinm_ff", network["cinm"] * 1e15, 6),
+        ("card_cdiff_ff", network["cdiff"] * 1e15, 6),
+        ("card_cin_ff", network["cin"] * 1e15, 6),
+        ("card_network_misfit_pct", misfit * 100, 3),
+        ("card_crossover_mhz", card_crossover / 1e6, 6),
+        ("card_pm_deg", card_pm, 6),
+        ("transistor_crossover_mhz", crossover / 1e6, 6),
+        ("transistor_pm_deg", pm, 6),
+        ("card_slope_rise_v_us", slopes[0] * 1e-6, 6),
+        ("card_slope_fall_v_us", slopes[1] * 1e-6, 6),
+        ("card_rail_low_v", rails["rail_low"], 6),
+        ("card_rail_high_v", rails["rail_high"], 6),
+        ("card_offset_mv", offset * 1e3, 6),
+        ("card_lsb_mv", (range_pos - range_neg) / 63 * 1e3, 6),
+        ("card_detector_v", detector, 6),
+        ("card_supply_ua", supply["supply"] * 1e6, 6),
+        ("card_vbias_v", supply["vbias"], 6),
+        ("card_noise_white_nv", white * 1e9, 6),
+        ("card_noise_corner_khz", corner / 1e3, 6),
+    ]
+
+
+def view_figures(folder, header, corner, transistors):
+    """The committed card of this corner run through the transistors' benches, reading only the pins."""
+    card = vamodel.card_path(corner)
+    name, params = vamodel.read_card(card)
+    if name != vamodel.model_name(corner):
+        raise BenchError(f"{card}: the card is named {name}, not {vamodel.model_name(corner)}")
+    if not os.path.isfile(vamodel.OSDI):
+        raise BenchError(f"{vamodel.OSDI}: missing, make views compiles it")
+    views = os.path.join(folder, "view")
+    os.makedirs(views, exist_ok=True)
+    shutil.copy(os.path.join(folder, ".spiceinit"), views)
+
+    def run_view(deck, *parts):
+        return run_deck(views, deck, vamodel.model_deck(read(ROOT, *parts), name), header, card)
+
+    run_view("loop_pins", "views", "loop_pins.sp")
+    freq, closed, _ = pins_response(views)
+    card_closed, _, card_loop = vamodel.network(freq, vamodel.open_loop(freq, params), params)
+    view_pm, view_crossover = measure.phase_margin(freq, card_loop)
+    pm, crossover = measure.phase_margin(*transistors["loop"])
+    band = freq <= 5 * crossover
+    pins_misfit = float(np.max(np.abs(closed[band] / card_closed[band] - 1)))
+    run_view("step", "benches", "step.sp")
+    view_settle = step_settle(views)
+    run_view("fullstep", "benches", "fullstep.sp")
+    view_slopes = edge_slopes(views)
+    slope_errors = [vamodel.error_pct(v, t) for v, t in zip(view_slopes, transistors["slopes"])]
+    figures = [
+        ("vamodel_crossover_mhz", view_crossover / 1e6, 4),
+        ("vamodel_crossover_error_pct", vamodel.error_pct(view_crossover, crossover), 3),
+        ("vamodel_pm_deg", view_pm, 4),
+        ("vamodel_pm_error_deg", abs(view_pm - pm), 3),
+        ("vamodel_pins_misfit_pct", pins_misfit * 100, 3),
+        ("vamodel_settle_ns", view_settle * 1e9, 4),
+        ("vamodel_settle_error_pct", vamodel.error_pct(view_settle, transistors["settle"]), 3),
+        ("vamodel_slope_rise_v_us", view_slopes[0] * 1e-6, 4),
+        ("vamodel_slope_fall_v_us", view_slopes[1] * 1e-6, 4),
+        ("transistor_slope_rise_v_us", transistors["slopes"][0] * 1e-6, 4),
+        ("transistor_slope_fall_v_us", transistors["slopes"][1] * 1e-6, 4),
+        ("vamodel_slope_error_pct", max(slope_errors), 3),
+    ]
+    if corner != TYPICAL:
+        return figures
+
+    run_view("noise", "benches", "noise.sp")
+    noise = measure.read_table(os.path.join(views, "noise"), ["frequency", "inoise_spectrum"])
+    view_noise = measure.log_interp(noise["frequency"], noise["inoise_spectrum"], NOISE_AT)
+    run_view("pd_current", "benches", "pd_current.sp")
+    run_view("wake", "benches", "wake.sp")
+    view_current, view_wake = power_down(views)
+    pd_errors = [vamodel.error_pct(view_current, transistors["pd_current"]),
+                 vamodel.error_pct(view_wake, transistors["wake"])]
+    return figures + [
+        ("vamodel_noise_nv", view_noise * 1e9, 4),
+        ("transistor_noise_nv", transistors["noise"] * 1e9, 4),
+        ("vamodel_noise_error_pct", vamodel.error_pct(view_noise, transistors["noise"]), 3),
+        ("vamodel_pd_current_ua", view_current * 1e6, 4),
+        ("transistor_pd_current_ua", transistors["pd_current"] * 1e6, 4),
+        ("vamodel_wake_us", view_wake * 1e6, 4),
+        ("transistor_wake_us", transistors["wake"] * 1e6, 4),
+        ("vamodel_pd_error_pct", max(pd_errors), 3),
+    ]
 
 
 def fit_figures(fit, prefix, dc_name):

@@ -500,3 +500,40 @@ def test_bias_probes_are_the_nmos_of_the_block(capsys):
     assert netlist.main(["probes", os.path.join(CASES, "bias_extracted.sp"), "chatrim_bias"]) == 0
     names = capsys.readouterr().out.split()
     assert names == [f"n.xbias.x{index}.nsg13_lv_nmos" for index in range(20)]
+
+
+# slopes of an edge
+
+def ramp(start, slope, low, high, stop=1e-6, step=1e-9):
+    time = np.arange(0, stop, step)
+    value = np.clip(low + slope * (time - start), min(low, high), max(low, high))
+    return time, value
+
+
+def test_edge_slope_of_a_ramp():
+    time, value = ramp(0.1e-6, 30e6, 0.2, 0.8)
+    assert measure.edge_slope(time, value, 0.05e-6, 0.9e-6) == pytest.approx(30e6, rel=1e-3)
+
+
+def test_edge_slope_of_a_falling_ramp_is_negative():
+    time, value = ramp(0.1e-6, -15e6, 0.8, 0.2)
+    assert measure.edge_slope(time, value, 0.05e-6, 0.9e-6) == pytest.approx(-15e6, rel=1e-3)
+
+
+def test_edge_slope_reads_between_20_and_80_percent():
+    # a slow first third and a fast rest: only the part between 0.32 V and 0.68 V counts
+    time = np.arange(0, 1e-6, 1e-9)
+    value = np.interp(time, [0, 0.1e-6, 0.2e-6, 0.212e-6, 1e-6], [0.2, 0.2, 0.32, 0.8, 0.8])
+    assert measure.edge_slope(time, value, 0.05e-6, 0.9e-6) == pytest.approx(0.36 / 9e-9, rel=0.02)
+
+
+def test_edge_slope_without_an_edge_fails():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_slope(time, np.full(len(time), 0.5), 0.1e-6, 0.9e-6)
+
+
+def test_edge_slope_of_a_short_window_fails():
+    time, value = ramp(0.1e-6, 30e6, 0.2, 0.8)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_slope(time, value, 0.1e-6, 0.105e-6)
