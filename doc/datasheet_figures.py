@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Draw the datasheet's curves and write its tables from a signoff run and the production targets.
 
-The PNG files under doc/plots and the tables doc/datasheet_characteristics.rst and
-doc/datasheet_model.rst are generated: rerun this script
+The PNG files under doc/plots and the tables doc/datasheet_characteristics.rst,
+doc/datasheet_model.rst and doc/datasheet_views.rst are generated: rerun this script
 after `signoff run signoff/chatrim.toml` and `make trim-codes SAMPLE=0` instead of editing them.
 """
 
@@ -24,6 +24,9 @@ import measure  # noqa: E402
 TWO_PI = 2 * math.pi
 plt = None
 SIZE = (6.4, 4.0)
+# edges of the step benches' input
+RISING = 0.2e-6
+FALLING = 0.7e-6
 DPI = 90
 
 
@@ -135,18 +138,28 @@ def step_plot(spec, values, folder, corners):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in corners:
         table = measure.read_table(os.path.join(spec, "step", corner, "step"), ["time", "v(out)"])
-        window = (table["time"] >= 0.98e-6) & (table["time"] <= 1.12e-6)
-        axes.plot((table["time"][window] - 1e-6) * 1e9, table["v(out)"][window], label=f"transistors, {corner}")
+        window = (table["time"] >= RISING - 0.02e-6) & (table["time"] <= RISING + 0.12e-6)
+        axes.plot((table["time"][window] - RISING) * 1e9, table["v(out)"][window], label=f"transistors, {corner}")
     step_axes(figure, axes, "Closed-loop step, 0.3 to 0.7 V into 2 pF", folder, "step.png")
+
+
+def view_step_plot(spec, folder, corner):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for label, path in (("transistors", os.path.join(spec, "model", corner, "step")),
+                        ("Verilog-A view", os.path.join(spec, "model", corner, "view", "step"))):
+        table = measure.read_table(path, ["time", "v(out)"])
+        window = (table["time"] >= RISING - 0.02e-6) & (table["time"] <= RISING + 0.12e-6)
+        axes.plot((table["time"][window] - RISING) * 1e9, table["v(out)"][window], label=f"{label}, {corner}")
+    step_axes(figure, axes, "Closed-loop step, 0.3 to 0.7 V into 2 pF, view and transistors", folder, "view_step.png")
 
 
 def full_step_plot(spec, folder, corners):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in corners:
         table = measure.read_table(os.path.join(spec, "fullstep", corner, "fullstep"), ["time", "v(out)"])
-        for edge, style in ((1e-6, "-"), (1.5e-6, "--")):
+        for edge, style in ((RISING, "-"), (FALLING, "--")):
             window = (table["time"] >= edge - 0.02e-6) & (table["time"] <= edge + 0.12e-6)
-            label = f"{corner}, {'rising' if edge == 1e-6 else 'falling'}"
+            label = f"{corner}, {'rising' if edge == RISING else 'falling'}"
             axes.plot((table["time"][window] - edge) * 1e9, table["v(out)"][window], style, label=label)
     step_axes(figure, axes, "Closed-loop full-scale step, 0.2 to 0.8 V and back into 2 pF", folder, "full_step.png")
 
@@ -337,6 +350,57 @@ def model_table(spec, values):
     return "\n".join(lines)
 
 
+VIEW_FIGURES = [
+    ("vamodel_crossover_mhz", "transistor_crossover_mhz", "loop crossover (MHz)"),
+    ("vamodel_pm_deg", "transistor_pm_deg", "phase margin (deg)"),
+    ("vamodel_settle_ns", "transistor_settle_ns", "0.1 % settling (ns)"),
+    ("vamodel_slope_rise_v_us", "transistor_slope_rise_v_us", "rising slope (V/us)"),
+    ("vamodel_slope_fall_v_us", "transistor_slope_fall_v_us", "falling slope (V/us)"),
+]
+VIEW_TYPICAL = [
+    ("vamodel_noise_nv", "transistor_noise_nv", "noise at 1 MHz (nV/rtHz)"),
+    ("vamodel_pd_current_ua", "transistor_pd_current_ua", "power-down current (uA)"),
+    ("vamodel_wake_us", "transistor_wake_us", "wake-up (us)"),
+]
+CODES_FIGURES = ["offset_mv", "code_transistors", "code_model", "error_mv_transistors", "error_mv_model",
+                 "error_diff_mv", "cpu_transistors_s", "cpu_model_s", "cpu_ratio"]
+
+
+def views_table(spec):
+    names = [name for pair in VIEW_FIGURES for name in pair[:2]]
+    lines = [".. list-table:: The Verilog-A view against the transistors (view / transistors)",
+             "   :header-rows: 1", "",
+             "   * - Corner"] + [f"     - {label}" for _, _, label in VIEW_FIGURES]
+    for corner in CORNERS:
+        found = measure.read_figures(os.path.join(spec, "model", corner, "command.log"), names)
+        lines.append(f"   * - {corner}")
+        lines += [f"     - {number(found[mine], 3)} / {number(found[theirs], 3)}" for mine, theirs, _ in VIEW_FIGURES]
+    names = [name for pair in VIEW_TYPICAL for name in pair[:2]]
+    found = measure.read_figures(os.path.join(spec, "model", "tt", "command.log"), names)
+    lines += ["", ".. list-table:: The view against the transistors at tt (view / transistors)",
+              "   :header-rows: 1", "", "   * - Figure", "     - View", "     - Transistors"]
+    for mine, theirs, label in VIEW_TYPICAL:
+        lines += [f"   * - {label}", f"     - {number(found[mine], 3)}", f"     - {number(found[theirs], 3)}"]
+    folder = os.path.join(spec, "vamodel_codes")
+    samples = sorted((name for name in os.listdir(folder) if name.startswith("tt_sample_")),
+                     key=lambda name: int(name.rsplit("_", 1)[1])) if os.path.isdir(folder) else []
+    if not samples:
+        raise PlotError(f"{folder}: no mismatch sample of the codes bench")
+    lines += ["", ".. list-table:: Function sequence on mismatch samples at tt, trim logic in the loop",
+              "   :header-rows: 1", "", "   * - Sample", "     - pre-trim offset (mV)", "     - code, transistors",
+              "     - code, view", "     - output error, transistors (mV)", "     - output error, view (mV)",
+              "     - largest difference at one input (mV)", "     - CPU, transistors (s)", "     - CPU, view (s)",
+              "     - ratio"]
+    for sample in samples:
+        found = measure.read_figures(os.path.join(folder, sample, "command.log"), CODES_FIGURES)
+        lines += [f"   * - {sample.rsplit('_', 1)[1]}", f"     - {number(found['offset_mv'], 3)}",
+                  f"     - {found['code_transistors']:+g}", f"     - {found['code_model']:+g}",
+                  f"     - {number(found['error_mv_transistors'], 3)}", f"     - {number(found['error_mv_model'], 3)}",
+                  f"     - {number(found['error_diff_mv'], 2)}", f"     - {number(found['cpu_transistors_s'], 3)}",
+                  f"     - {number(found['cpu_model_s'], 3)}", f"     - {number(found['cpu_ratio'], 3)}"]
+    return "\n".join(lines)
+
+
 def noise_table(spec):
     names = ["input_noise_nv"] + [f"noise_{group}_nv" for group, _ in NOISE_GROUPS]
     lines = [".. list-table:: Input-referred noise at 1 MHz by device group (nV/rtHz)",
@@ -369,7 +433,8 @@ def write_tables(spec, folder):
     for name, text in (("datasheet_characteristics.rst", characteristics_table(values)),
                        ("datasheet_model.rst", model_table(spec, values)),
                        ("datasheet_noise.rst", noise_table(spec)),
-                       ("datasheet_power_down.rst", power_down_table(values))):
+                       ("datasheet_power_down.rst", power_down_table(values)),
+                       ("datasheet_views.rst", views_table(spec))):
         path = os.path.join(folder, name)
         with open(path, "w") as handle:
             handle.write(stamp + text + "\n")
@@ -392,6 +457,7 @@ def main(argv=None):
         loop_gain_plot(spec, values, args.out)
         step_plot(spec, values, args.out, ["tt", "ss_hot"])
         full_step_plot(spec, args.out, ["tt", "ff_cold"])
+        view_step_plot(spec, args.out, "tt")
         code_plot(args.codes, args.out)
         histogram_plot(spec, values, args.out)
         noise_plot(spec, values, args.out)

@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -27,10 +26,10 @@ DRAW_COUNT = 200000
 DRAW_SEED = 20261225
 OFFSET_LIMIT = 0.6e-3
 STEP = 0.4
-STEP_EDGES = (1e-6, 1.5e-6)
-STEP_STOP = 2e-6
-FULL_STEP_EDGES = (1e-6, 1.5e-6)
-FULL_STEP_STOP = 2e-6
+STEP_EDGES = (0.2e-6, 0.7e-6)
+STEP_STOP = 1.2e-6
+FULL_STEP_EDGES = (0.2e-6, 0.7e-6)
+FULL_STEP_STOP = 1.2e-6
 PD_WINDOW = (20e-6, 40e-6)
 WAKE_RUNS = ("50mv", "200mv")
 WAKE_FRACTION = 1e-3
@@ -133,6 +132,17 @@ def probe(device, value, top="xdut.xcore"):
 
 # simulation
 
+def prepare(folder):
+    """The run folder with the kit's .spiceinit, on one thread and without the progress lines,
+    which ngspice otherwise writes to the log at every step and which slowed a transient fourfold."""
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(kit):
+        raise BenchError(f"{kit}: missing")
+    os.makedirs(folder, exist_ok=True)
+    with open(kit) as source, open(os.path.join(folder, ".spiceinit"), "w") as target:
+        target.write(source.read() + "\nset num_threads=1\nset norefvalue\n")
+
+
 def run_deck(folder, name, body, header, netlist):
     """Write a deck (title, header, cells, bench body) and run ngspice on it."""
     title, _, rest = body.partition("\n")
@@ -226,20 +236,29 @@ def as_model_devices(members, values):
                          values[d["index"]]["ids"]) for d in members]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def command_arguments(argv, description):
+    """Run folder, header, netlist (absolute paths), corner and supply of a command bench, from
+    signoff's environment or the command line."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     args = parser.parse_args(argv)
+    for name in ("folder", "header", "netlist", "corner"):
+        if not getattr(args, name):
+            raise BenchError(f"no {name} (SIGNOFF_{name.upper()} or --{name})")
+        if name != "corner":
+            setattr(args, name, os.path.abspath(getattr(args, name)))
+    if not args.vdd > 0:
+        raise BenchError("no supply voltage (SIGNOFF_VDD or --vdd)")
+    return args
+
+
+def main(argv=None):
     try:
-        for name in ("folder", "header", "netlist", "corner"):
-            if not getattr(args, name):
-                raise BenchError(f"no {name} (SIGNOFF_{name.upper()} or --{name})")
-        if not args.vdd > 0:
-            raise BenchError("no supply voltage (SIGNOFF_VDD or --vdd)")
+        args = command_arguments(argv, __doc__)
         # the card's figures are printed ahead of the view's check, so that a stale card can be made again
         figures, view = run(args.folder, args.header, args.netlist, args.vdd, args.corner)
         emit_all(figures)
@@ -259,10 +278,7 @@ def emit_all(figures):
 
 
 def run(folder, header, netlist, vdd, corner):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(kit):
-        raise BenchError(f"{kit}: missing")
-    shutil.copy(kit, os.path.join(folder, ".spiceinit"))
+    prepare(folder)
     circuits = read_subcircuits([netlist])
     devices = flatten(circuits, "chatrim_core")
     for index, device in enumerate(devices):
@@ -443,8 +459,7 @@ def view_figures(folder, header, corner, transistors):
     if not os.path.isfile(vamodel.OSDI):
         raise BenchError(f"{vamodel.OSDI}: missing, make views compiles it")
     views = os.path.join(folder, "view")
-    os.makedirs(views, exist_ok=True)
-    shutil.copy(os.path.join(folder, ".spiceinit"), views)
+    prepare(views)
 
     def run_view(deck, *parts):
         return run_deck(views, deck, vamodel.model_deck(read(ROOT, *parts), name), header, card)

@@ -109,3 +109,42 @@ def test_power_down_table_fails_without_wake(tmp_path):
     path.write_text("row,where,value,unit,netlist\npd_current,tt,0.01,uA,schematic\n")
     with pytest.raises(datasheet.PlotError):
         datasheet.power_down_table(datasheet.read_values(str(path)))
+
+
+def write_view_logs(spec, samples):
+    for index, corner in enumerate(datasheet.CORNERS):
+        folder = spec / "model" / corner
+        folder.mkdir(parents=True)
+        lines = [f"{mine} = {10 + index}\n{theirs} = {20 + index}" for mine, theirs, _ in datasheet.VIEW_FIGURES]
+        if corner == "tt":
+            lines += [f"{mine} = 1.5\n{theirs} = 2.5" for mine, theirs, _ in datasheet.VIEW_TYPICAL]
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+    for sample in samples:
+        folder = spec / "vamodel_codes" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        lines = [f"{name} = {sample}" for name in datasheet.CODES_FIGURES]
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_views_table_reads_every_corner_and_sample_in_order(tmp_path):
+    write_view_logs(tmp_path, [10, 2, 1])
+    text = datasheet.views_table(str(tmp_path))
+    rows = table_rows(text)
+    assert rows["ss_cold"][1] == "11 / 21"
+    assert rows["noise at 1 MHz (nV/rtHz)"][1:] == ["1.5", "2.5"]
+    samples = [line[7:] for line in text.splitlines() if line.startswith("   * - ") and line[7:] in ("1", "2", "10")]
+    assert samples == ["1", "2", "10"]
+    assert rows["10"][2:4] == ["+10", "+10"]
+
+
+def test_views_table_fails_without_the_codes_bench(tmp_path):
+    write_view_logs(tmp_path, [])
+    with pytest.raises(datasheet.PlotError):
+        datasheet.views_table(str(tmp_path))
+
+
+def test_views_table_fails_without_a_corner(tmp_path):
+    write_view_logs(tmp_path, [1])
+    os.remove(tmp_path / "model" / "ff_hot" / "command.log")
+    with pytest.raises(datasheet.measure.MeasureError):
+        datasheet.views_table(str(tmp_path))

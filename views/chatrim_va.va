@@ -121,7 +121,7 @@ module chatrim_va(vdd, vss, ibias, pd, inp, out, trim_en, code5, code4, code3, c
         I(tap, gate) <+ V(tap, gate) / rswitch;
         I(gate, vss) <+ cinm * ddt(V(gate, vss));
         I(inp, vss) <+ cin * ddt(V(inp, vss));
-        I(inp, gate) <+ mission * cdiff * ddt(V(inp, gate));
+        I(inp, gate) <+ cdiff * ddt(V(inp, gate));
         inm = mission * V(gate, vss) + trim * V(inp, vss);
 
         // input noise, white and 1/f, on a one-ohm node

@@ -47,7 +47,7 @@ SLOPE_DECK = """chatrim_va full-scale step for the slew calibration
 .include {card}
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
-vsrc src 0 pwl(0 0.05 1u 0.05 1.001u 0.2 1.5u 0.2 1.501u 0.05)
+vsrc src 0 pwl(0 0.05 0.2u 0.05 0.201u 0.2 0.7u 0.2 0.701u 0.05)
 rsrc src inp 1k
 cload out 0 2p
 ndut vdd 0 ibias 0 inp out 0 0 0 0 0 0 0 det {model}
@@ -56,7 +56,7 @@ pre_osdi {osdi}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 0.1n 2u 0 0.2n
+tran 0.1n 1.2u 0 0.2n
 wrdata fullstep v(out)
 .endc
 .end
@@ -177,8 +177,8 @@ def simulate(folder, name, text):
 def view_slopes(folder, card, model, vdd):
     simulate(folder, "fullstep", SLOPE_DECK.format(card=card, model=model, vdd=vdd, osdi=vamodel.OSDI))
     table = measure.read_table(os.path.join(folder, "fullstep"), ["time", "v(out)"])
-    rise = measure.edge_slope(table["time"], table["v(out)"], 1e-6, 1.5e-6)
-    fall = -measure.edge_slope(table["time"], table["v(out)"], 1.5e-6, 2e-6)
+    rise = measure.edge_slope(table["time"], table["v(out)"], 0.2e-6, 0.7e-6)
+    fall = -measure.edge_slope(table["time"], table["v(out)"], 0.7e-6, 1.2e-6)
     return rise, fall
 
 

@@ -183,7 +183,7 @@ FITTED = ("cf", "rswitch", "cinm", "cdiff", "cin")
 START = {"cf": 1e-12, "rswitch": 130.0, "cinm": 2e-12, "cdiff": 1e-12, "cin": 1e-12}
 # weights of the closed loop, the loop gain and the input in the fit, and the pull of rswitch
 # toward the mission switch's on-resistance, which keeps the fit from trading it against cinm
-WEIGHTS = {"closed": 3.0, "loop": 1.0, "input": 1.0, "switch": 0.1}
+WEIGHTS = {"closed": 10.0, "loop": 1.0, "input": 1.0, "switch": 0.1}
 SWITCH_OHM = 130.0
 
 

@@ -2,12 +2,10 @@
 """The Verilog-A view against the transistors: the whole function sequence on each, with the
 trim logic in the loop, compared by the fused code, the output errors and the CPU time."""
 
-import argparse
 import math
 import os
 import re
 import resource
-import shutil
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -15,7 +13,7 @@ sys.path[:0] = [os.path.join(ROOT, "benches"), os.path.join(ROOT, "model"), os.p
 
 import measure  # noqa: E402
 import vamodel  # noqa: E402
-from model_bench import PRETRIM_FIGURES, BenchError, run_deck  # noqa: E402
+from model_bench import PRETRIM_FIGURES, BenchError, command_arguments, prepare, run_deck  # noqa: E402
 
 PRETRIM = os.path.join(ROOT, "benches", "pretrim.sp")
 FUNCTION = os.path.join(ROOT, "benches", "function.sp")
@@ -99,14 +97,6 @@ def timed_run(folder, name, body, header, netlist):
     return cpu_seconds() - start
 
 
-def prepare(folder):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(kit):
-        raise BenchError(f"{kit}: missing")
-    os.makedirs(folder, exist_ok=True)
-    shutil.copy(kit, os.path.join(folder, ".spiceinit"))
-
-
 def function_results(folder, vdd):
     table = measure.read_table(os.path.join(folder, "function"), measure.TRIM_COLUMNS + ["v(out)"])
     return measure.trim_code(table, WHEN, vdd), output_errors(table, POINTS)
@@ -161,21 +151,9 @@ def run(folder, header, netlist, corner, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    args = parser.parse_args(argv)
     try:
-        for name in ("folder", "header", "netlist", "corner"):
-            if not getattr(args, name):
-                raise BenchError(f"no {name} (SIGNOFF_{name.upper()} or --{name})")
-        if not args.vdd > 0:
-            raise BenchError("no supply voltage (SIGNOFF_VDD or --vdd)")
-        figures = run(os.path.abspath(args.folder), os.path.abspath(args.header), os.path.abspath(args.netlist),
-                      args.corner, args.vdd)
+        args = command_arguments(argv, __doc__)
+        figures = run(args.folder, args.header, args.netlist, args.corner, args.vdd)
     except (BenchError, measure.MeasureError, vamodel.ViewError, OSError) as error:
         print(f"vamodel_codes: {error}", file=sys.stderr)
         return 1
