@@ -334,3 +334,35 @@ Pre-trim sigma after the load change
 ------------------------------------
 
 The 20 samples at tt gave a pre-trim sigma of 0.519 mV after the load and driver change, against 0.449 mV before, while the model's sigma from the devices' own parameters stayed at 0.44 mV. The per-sample offsets of the two circuits (``signoff sim`` of the pretrim bench with 20 samples on each) are uncorrelated (r = -0.23), because the extracted core has six more fingers and the kit draws mismatch instance by instance, so every seed now falls on other devices. The two figures are two draws of 20 from the same spread, and 20 samples leave about 16 % of uncertainty in a sigma.
+
+Feedback network of the Verilog-A view
+--------------------------------------
+
+The plan puts the divider, Cf and the tap's fitted capacitance inside the view, with the capacitance fitted so that the loop has the transistors' feedback factor. Fitted to the transistors' loop gain over the open loop (Tian's loop gain against the open-loop bench) up to three times the crossover, the plain network gave negative capacitances at tt, because the measured factor rises by 3 % at 31.6 MHz while its phase lags by 3.8 deg, which no capacitor across one leg and one below the tap can do. With the mission switch and the pair's gate added as a series RC on the tap, the fit converged with Cf at 1.82 pF, where an AC run of the extracted divider alone reads 1.01 pF between out and the tap and 0.04 pF of its own at the tap. The fit had traded Cf against the gate, and the view's 0.3 V to 0.7 V step settled 9.4 % slower than the transistors' at tt (60.1 ns against 54.9 ns). With Cf held at the divider's 1.01 pF it settled 18 % fast (44.9 ns). The runs were hand decks on the extracted blocks of commit 18ebe14 at tt.
+
+The cause was outside the network. The transistors' closed loop at the pins is not the open loop closed through the loop gain: at 10 MHz out over inp is 3.51 at -34.9 deg, against 3.74 at -26.7 deg for A/(1 + T) from the same blocks. The difference H (1 + T) - A is -1.4 from the dominant pole up to about 5 MHz and falls above 15 MHz, which is inp reaching inm through the pair's two gates and the tail node. A 2 mV input step showed it plainly, the transistors' output at 4 ns being 7.6 % of the way against 29.6 % for the view. The view now carries that coupling as cdiff from inp to the pair's other gate, and cin from inp to vss (1.06 pF and 1.13 pF at tt), and the generator fits cf, rswitch, cinm, cdiff and cin together to the transistors' closed loop at the pins, their input and their loop gain up to five times the crossover, with the closed loop weighted tenfold. At tt the fit gives Cf 1.11 pF and rswitch 128 Ohm, near the divider's 1.01 pF and the switch's 130 Ohm, the view's small step follows the transistors' within 0.2 % of the step through 50 ns, and the 0.1 % settling differs by 5 to 7 % over the corners (the fits redone on the transistor runs of ``signoff run signoff/chatrim.toml`` on commit eb078b0, against 5 to 9 % with the closed loop weighted threefold). The plan's network is kept and the coupling added to it, since the row it serves, the settling of the view, cannot be met without it.
+
+Wake of the view from mid-rail
+------------------------------
+
+The first view rested its internal states at the output's null in power-down, so when pd fell its output jumped to 0.46 V within 0.2 ns and overshot the 0.2 V target before the wake time constant acted. The dominant state is now held at the level of a grounded output in power-down, and the view's wake time follows its time constant (7.0 times it, linearly, from 20 to 100 ns at tt).
+
+Slews that the linear loop caps
+-------------------------------
+
+The generator set each slew limit by the ratio of the transistors' slope to the view's, and did not converge in eight rounds at tt. The 20 to 80 % slope of the view's full-scale step rises only slowly with its slew limit past 35 V/us, towards the slope of its linear loop near 31 V/us, since the transistors' own full-scale step at tt is barely slew-limited. The generator now takes secant steps, stops within 1 %, and moves no limit past four times its first guess.
+
+Divider ratio in the code comparison
+------------------------------------
+
+On mismatch sample 3 at tt the transistors' mission error was -3.14, -1.02 and -5.22 mV at inp 0.125, 0.05 and 0.2 V, and the view's, with the sample's offset on its card, -0.16, 0.16 and -0.48 mV. The error grows with out, so it is the divider: the sample's tap sits at 0.2515 of out, 0.6 % above the drawn ratio. The codes bench now reads each sample's ratio from its pre-trim run (v(tap) over v(out)) and sets the view's two legs to it, with their sum kept. The five samples then agree within 0.074 mV.
+
+Progress lines in command benches
+---------------------------------
+
+Inside the model bench the 2 us step transient took 273 s at ss_hot, against 66 s for the same deck as signoff's own bench. The bench copied the kit's .spiceinit, which leaves ngspice printing a reference value at every step into the log, on a second thread. The command benches now add num_threads=1 and norefvalue to that file, as signoff's own runs have.
+
+Time steps of the function and trim benches
+-------------------------------------------
+
+The function and trim decks held the time step to 20 ns through 295 us. At tt a limit of 100 ns gave the same code and the same output errors to 0.1 uV with 4,740 points against 16,286, in 157 s of CPU against 413 s (both hand runs on the same loaded machine, commit 18ebe14). Both decks now take 100 ns. The mode-change decks keep 20 ns, because they read a recovery time and window averages of the supply current.

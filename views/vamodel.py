@@ -190,7 +190,7 @@ SWITCH_OHM = 130.0
 def fit_network(freq, gain, closed, into, loop, upper, lower, span, iterations=200):
     """cf, rswitch, cinm, cdiff and cin that give a fitted open loop the transistors' closed loop,
     input and loop gain between 100 kHz and span (Hz): Levenberg-Marquardt on the logarithms,
-    on relative complex errors. Returns the parameters and the rms error."""
+    on relative complex errors. Returns the parameters and the rms of the unweighted errors."""
     freq = np.asarray(freq, dtype=float)
     band = (freq >= 1e5) & (freq <= span)
     if band.sum() < 2 * len(FITTED):
@@ -225,8 +225,11 @@ def fit_network(freq, gain, closed, into, loop, upper, lower, span, iterations=2
             damping *= 4
         if damping >= 1e9 or np.max(np.abs(step)) < 1e-9:
             break
-    error = residue(logs)[:-1]
-    return dict(zip(FITTED, np.exp(logs))), float(np.sqrt(np.mean(error**2)))
+    fitted = dict(zip(FITTED, np.exp(logs)))
+    params = dict(fitted, rtop=upper, rbot=lower)
+    error = np.concatenate([(model - target) / np.abs(target)
+                            for model, target in zip(network(freq, gain, params), targets)])
+    return fitted, float(np.sqrt(np.mean(np.abs(error) ** 2)))
 
 
 def error_pct(value, reference):
