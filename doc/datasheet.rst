@@ -105,6 +105,17 @@ The command bench ``model`` fits these parameters at every corner from its own b
 
 The model's UGF is read at inp 0.125 V, and so is the transistors' beside it, the first unity crossing of the model bench's own open loop. The row model_ugf_error holds the two within 10 % at every corner, and they lie within 0.55 %. The phase margins are the model's at inp 0.125 V and the transistors' at the worst of three inputs. The model settles 8 % sooner than the transistors at tt. The closing tails agree (time constants of 7.2 and 7.1 ns), and the difference lies in the first 15 ns, where the model's single slew rate of 39.7 V/us runs ahead of the transistors. Its noise is a fit to the same .noise run, so it agrees at 1 MHz by construction. Its pre-trim sigma (0.44 mV at tt) is 15 % below the 20 transistor samples (0.52 mV), which is within the spread of a sigma read on 20 samples (design notes, Pre-trim sigma after the load change). Its output error is that of a part without mismatch, trimmed to the ideal code.
 
+Verilog-A view
+--------------
+
+The Verilog-A view chatrim_va (views/chatrim_va.va) and its cards are checked against the transistors of the same run at every corner by the model bench, which runs the committed card of its corner through the loop, step and full-step benches and, at tt, through the noise, pd_current and wake benches, reading only the pins. The view's loop gain is that of its card's open loop and network, whose closed loop agrees with the view's own at the pins within 0.29 % up to five times the crossover. The figures below are from ``signoff run signoff/chatrim.toml`` on commit 881b08f.
+
+.. include:: datasheet_views.rst
+
+The bench vamodel_codes runs the function sequence on both, with the trim logic in co-simulation, for five mismatch samples at tt, the view's card carrying each sample's pre-trim offset and divider ratio as the transistors give them in the same bench. The CPU time is that of ngspice with Icarus in co-simulation, on a machine shared with the rest of the run, so the ratio is printed and not held to a limit.
+
+.. image:: plots/view_step.png
+
 Offset and trim
 ---------------
 

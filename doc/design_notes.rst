@@ -355,7 +355,7 @@ The generator set each slew limit by the ratio of the transistors' slope to the 
 Divider ratio in the code comparison
 ------------------------------------
 
-On mismatch sample 3 at tt the transistors' mission error was -3.14, -1.02 and -5.22 mV at inp 0.125, 0.05 and 0.2 V, and the view's, with the sample's offset on its card, -0.16, 0.16 and -0.48 mV. The error grows with out, so it is the divider: the sample's tap sits at 0.2515 of out, 0.6 % above the drawn ratio. The codes bench now reads each sample's ratio from its pre-trim run (v(tap) over v(out)) and sets the view's two legs to it, with their sum kept. The five samples then agree within 0.074 mV.
+On mismatch sample 3 at tt the transistors' mission error was -3.14, -1.02 and -5.22 mV at inp 0.125, 0.05 and 0.2 V, and the view's, with the sample's offset on its card, -0.16, 0.16 and -0.48 mV. The error grows with out, so it is the divider: the sample's tap sits at 0.2515 of out, 0.6 % above the drawn ratio. The codes bench now reads each sample's ratio from its pre-trim run (v(tap) over v(out)) and sets the view's two legs to it, with their sum kept. The five samples then agree within 0.074 mV. The ratio of sample 3 is 4.9 times the sigma of 0.119 % that 300 draws of the extracted divider alone give at tt, and the other 19 samples of the pretrim bench at tt lie within 0.28 % of the drawn ratio, so it is a far draw of the kit's rppd mismatch, not a fault of the bench. Its 5.2 mV error at inp 0.2 V is the largest output error seen on a sample, above the Python model's 99th percentile of 3.05 mV at tt, and no row holds it, because the function row runs on the part without mismatch.
 
 Progress lines in command benches
 ---------------------------------

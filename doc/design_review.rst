@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, again later from the plan and the specification alone, a third time on the first complete circuit and the revised plan for the folded first stage, a fourth time on the plan for the quieter first stage, the bias copies and the power-down mode, and a fifth time on the circuit of commit af77143. Each finding below names its failing case, the fix taken, and the bench or run that now covers it. Figures are from ``signoff run signoff/chatrim.toml`` with the core extracted from its layout, at the corners named, unless a cell says otherwise. Rows that are not met stand on the pending list.
+The plan was reviewed before any circuit was built, again later from the plan and the specification alone, a third time on the first complete circuit and the revised plan for the folded first stage, a fourth time on the plan for the quieter first stage, the bias copies and the power-down mode, a fifth time on the circuit of commit af77143, and a sixth time on the plan for the Verilog-A view and the xschem symbols. Each finding below names its failing case, the fix taken, and the bench or run that now covers it. Figures are from ``signoff run signoff/chatrim.toml`` with the core extracted from its layout, at the corners named, unless a cell says otherwise. Rows that are not met stand on the pending list.
 
 First review
 ------------
@@ -234,3 +234,43 @@ The fifth review read the circuit and its benches on commit af77143, with the co
      - medium
      - The open loop crosses unity three times there, and the model's search settled on the last crossing. It now takes the first (design notes, Model's UGF at ff_hot).
      - model bench at every corner: model_ugf_error 0.55 % at ff_cold, 0.22 % at ff_hot; tests in tests/test_model.py.
+
+Review of the views
+-------------------
+
+The sixth review read the plan for the Verilog-A view and the xschem symbols against the specification, the netlists, benches and model of commit af77143 and the model bench's fits at tt, with short runs of OpenVAF, ngspice and xschem and no transistor simulation. Figures in this table are from ``signoff run signoff/chatrim.toml`` on commit 881b08f, every block drawn and extracted, with the committed cards of that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A fitted open loop closed through a plain divider is not the transistors' loop: 0.25 H settles 11 to 32 % fast at tt, and leaving out the far doublet adds 5.3 deg.
+     - high
+     - The view keeps all nine open-loop parameters and holds the divider, Cf, the mission switch and the pair's gate, and also the coupling of inp to the pair's other gate, without which the view's step settled 9 % slow or 18 % fast (design notes, Feedback network of the Verilog-A view). The network is fitted to the transistors' closed loop at the pins, their input and their loop gain.
+     - model bench at every corner on the committed cards: vamodel_settle_error 6.86 % at sf_cold (5.28 % at ss_hot), vamodel_pm_error 0.83 deg at ff_cold.
+   * - V2
+     - Cards at the corners other than tt would ship unchecked, and the model bench's open-loop fit once gave 261 MHz against 74.7 MHz at ff_hot.
+     - high
+     - The check's loop and step parts run at every corner against the committed cards. views/make_cards.py refuses a corner whose fitted loop misses the transistors' crossover or UGF by more than 10 % or their phase margin by more than 3 deg, and writes no card for it.
+     - model bench at every corner: vamodel_crossover_error 1.06 % at ss_cold, vamodel_pm_error 0.83 deg at ff_cold; the refusal in tests/test_make_cards.py (crossover and phase margin past their tolerances either way, and a UGF of 261 MHz).
+   * - V3
+     - Slewing from the tail current into Cc gives twice the transistors' slope, so a full-scale step would run about 0.3 V ahead after 10 ns.
+     - medium
+     - The view slews at two limits, rising and falling, which the generator sets by running the view until its full-scale step meets the transistors' 20 to 80 % slopes of the model bench's own run.
+     - model bench at every corner: vamodel_slope_error 1.16 % at fs_hot, both edges.
+   * - V4
+     - A check that fits its own cards cannot fail on the fitted figures.
+     - medium
+     - The bench loads the committed card of its corner and compares it with the transistors of the same run. A circuit change that moves a figure past its tolerance fails until ``make cards`` is run and the cards are committed.
+     - model bench and vamodel_codes on the committed cards (generated from the run of ea4daa8 and checked on the run of 881b08f): vamodel_noise_error 0.03 %, vamodel_pd_error 0.62 %, vamodel_code_mismatches 0 on five samples at tt. The planted fault tests/faults/va_code_sign_swapped.patch, a sign of the code read the wrong way in a copy of the view, fails vamodel_code_mismatches.
+   * - V5
+     - Two views under one name collapse into one: ngspice keeps the first subcircuit named chatrim, xschem expands one symbol once, and a deck that probes inside an OSDI device stops.
+     - medium
+     - The module is named chatrim_va and has its own symbol, each view has its own testbench netlisted into its own deck, and the view's benches read the pins only (views/vamodel.py takes every probe inside chatrim out of a deck, and fails on one that it cannot take out).
+     - xschem_chatrim_error and xschem_chatrim_va_error at tt: -0.81 mV on both; tests of the deck conversion in tests/test_vamodel.py and of the decks in tests/test_xschem_views.py.

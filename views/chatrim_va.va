@@ -31,12 +31,12 @@ module chatrim_va(vdd, vss, ibias, pd, inp, out, trim_en, code5, code4, code3, c
     parameter real cdiff = 0 from [0:inf);          // inp to the pair's other gate, F
 
     // large signal
-    parameter real sr_rise = 40e6 from (0:inf);     // rising slew, the load current less the divider's, V/s
-    parameter real sr_fall = 40e6 from (0:inf);     // falling slew, the fold current into Cc, V/s
+    parameter real sr_rise = 40e6 from (0:inf);     // rising slew limit, the second stage's, V/s
+    parameter real sr_fall = 40e6 from (0:inf);     // falling slew limit, the first stage's into Cc, V/s
     parameter real out_low = 0.02;                  // output rails, V
     parameter real out_high = 1.1;
     parameter real out_null = 0.5;                  // output at which the offset is defined (4 x 0.125 V), V
-    parameter real rout = 10 from (0:inf);          // output resistance inside the loop, ohm
+    parameter real rout = 1 from (0:inf);           // output resistance inside the loop, ohm
 
     // offset and trim
     parameter real offset = 0;                      // v(inp) - v(inm) that holds out at out_null at code 0, half LSB aside, V
@@ -96,15 +96,15 @@ module chatrim_va(vdd, vss, ibias, pd, inp, out, trim_en, code5, code4, code3, c
         trim = level(V(trim_en, vss), supply / 2, wlogic);
         mission = 1 - trim;
 
-        // sign-magnitude code: code5 high turns the correction negative; the half LSB joins in mission mode
+        // sign-magnitude code, code5 high for a negative correction, the half LSB in mission mode only
         sgn = 1 - 2 * level(V(code5, vss), supply / 2, wlogic);
         magnitude = 16 * level(V(code4, vss), supply / 2, wlogic) + 8 * level(V(code3, vss), supply / 2, wlogic)
                     + 4 * level(V(code2, vss), supply / 2, wlogic) + 2 * level(V(code1, vss), supply / 2, wlogic)
                     + level(V(code0, vss), supply / 2, wlogic);
         correction = sgn * (magnitude + 0.5 * mission) * lsb;
 
-        // reference: the pin sinks a square-law current set by vbias; the tail and so gm1 and the
-        // slew follow the current that it is fed; in power-down the series switch cuts it
+        // the ibias pin sinks a square-law current set by vbias, and the tail, gm1 and the slew follow
+        // the current that it is fed. In power-down the series switch cuts it.
         I(ibias, vss) <+ on * iref_nom * pow(max(V(ibias, vss), 0) / vbias, 2) + 1e-12 * V(ibias, vss);
         I(ibias, vdd) <+ 1e-15 * (limexp(V(ibias, vdd) / $vt) - 1);
         scale = min(on * pow(max(V(ibias, vss), 0) / vbias, 2), 4);

@@ -53,6 +53,9 @@ Every figure below comes from `signoff run signoff/chatrim.toml` on commit e0b98
 | model 0.1 % settling against the transistor step | within 15 % | 8.31 % at tt (0.98 to 11.9 % over the corners, printed only) | tt | | met |
 | model UGF against the transistors' open loop (own row) | within 10 % | 0.55 % (0.15 % at tt) | ff_cold | | met |
 | model, parts within 0.6 mV after trim, 200,000 drawn (own row) | at least 99.9 % | 100 % | every corner | | met |
+| Verilog-A view against the transistors: crossover, phase margin, 0.1 % settling, slopes (own rows) | 10 %, 3 deg, 10 %, 10 % | 1.06 %, 0.83 deg, 6.86 %, 1.16 % | every corner, run of 881b08f | | met |
+| Verilog-A view at tt: noise, power-down and wake, fused codes of 5 samples (own rows) | 10 %, 20 %, none over 1 LSB or 1 mV | 0.03 %, 0.62 %, none | tt, run of 881b08f | | met |
+| xschem testbenches of both views, out against 4 x 0.125 V (own rows) | within 6 mV | -0.81 mV, -0.81 mV | tt, run of 881b08f | | met |
 | trim logic bench, failed checks | 0 | 0 of 58,402 | Icarus | | met |
 | reset test, unknown outputs | 0 | 0 | Icarus | | met |
 | flow, router violations | 0 | 0 | routed at 50 MHz | | met |
@@ -103,14 +106,14 @@ Each drawn block and the macro have a configuration of their own, which checks t
 
 ## Set-up
 
-The project needs the machine's ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with the OpenROAD and Yosys that it calls, Python 3 with NumPy, pytest and gdstk, the Python in `PYTHON_EXE` with KLayout's module and gdstk (the layout script takes the kit's MIM PCell from it), and the sign-off command `signoff`. The datasheet's script also needs matplotlib, which CI does not install because CI does not draw the curves. signoff judges every row of the specification, the layout's DRC and LVS, and the planted faults. Only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's ngspice 45, Icarus Verilog 13, OpenVAF and xschem 3.4.7, the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with the OpenROAD and Yosys that it calls, Python 3 with NumPy, pytest and gdstk, the Python in `PYTHON_EXE` with KLayout's module and gdstk (the layout script takes the kit's MIM PCell from it), and the sign-off command `signoff`. The datasheet's script also needs matplotlib, which CI does not install because CI does not draw the curves. signoff judges every row of the specification, the layout's DRC and LVS, and the planted faults. Only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make main    # the whole circuit at tt with the trim logic: power-up, search, mission mode at 0.05, 0.125 and 0.2 V
 make test    # every block's layout and the macro, pytest, the own rule and antenna checks, then signoff run on every configuration in signoff/
 ```
 
-`make main` prints the trim code, the input offset at the pins in mission mode, and the output at each of the three inputs. `make test` builds the co-simulation image of the trim logic (`make rtl`), every block's GDS, the macro and its LEF (`make layout`) first. It runs signoff/chatrim.toml beside the other six configurations, which run one after another, and prints each log in turn. `make kit-rules` measures LU.b and the wide-metal spacing rules on every drawn cell, `make antenna` runs the kit's antenna deck on each, `make wire-loads` measures the wiring between the blocks on the macro's extraction and writes it into spice/chatrim_amp.spice (`make wire-loads-check`, part of `make test`, fails when the committed loads are out of date), `make crossings` runs the short benches at the crossings of the ranges and rewrites doc/crossings.rst, and `make sizing` regenerates the gm/ID tables in `sizing/tables`.
+`make main` prints the trim code, the input offset at the pins in mission mode, and the output at each of the three inputs. `make test` builds the co-simulation image of the trim logic (`make rtl`), every block's GDS, the macro and its LEF (`make layout`), and the views (`make views`: the Verilog-A view's OSDI object and the xschem testbenches' decks) first. It runs signoff/chatrim.toml beside the other six configurations, which run one after another, and prints each log in turn. `make kit-rules` measures LU.b and the wide-metal spacing rules on every drawn cell, `make antenna` runs the kit's antenna deck on each, `make wire-loads` measures the wiring between the blocks on the macro's extraction and writes it into spice/chatrim_amp.spice (`make wire-loads-check`, part of `make test`, fails when the committed loads are out of date), `make crossings` runs the short benches at the crossings of the ranges and rewrites doc/crossings.rst, and `make sizing` regenerates the gm/ID tables in `sizing/tables`.
 
 | Target | Action |
 |---|---|
@@ -230,7 +233,9 @@ Each bench is a plain ngspice deck under `benches/`, with inp driven through 1 k
 | wake | wake | transient, pd falls at inp 0.05 and 0.2 V, ibias from a PMOS mirror |
 | modechange | pd_mission_recovery, pd_search_code, pd_trim_current | transient at tt with the logic: pd in mission mode, pd during a search then a new search, pd with trim_en high |
 | bias | bias_lines | operating point in mission mode |
-| model (command) | model_settling, model_posttrim_yield, model_settling_corners | block runs, fit, model figures and its own transistor step, every corner |
+| model (command) | model_settling, model_posttrim_yield, model_settling_corners, model_ugf_error, vamodel_crossover_error, vamodel_pm_error, vamodel_settle_error, vamodel_slope_error, vamodel_noise_error, vamodel_pd_error | block runs, fit, model figures and its own transistor step, every corner, then the Verilog-A view's card through the loop, step and full-step benches at the pins, and at tt the noise, pd_current and wake benches |
+| vamodel_codes (command) | vamodel_code_mismatches | the function sequence with the logic on the transistors and on the Verilog-A view, five mismatch samples at tt |
+| xschem_chatrim, xschem_chatrim_va | xschem_chatrim_error, xschem_chatrim_va_error | operating point of each xschem testbench as netlisted by `make views`, at tt |
 | trim_logic, trim_reset (command) | logic_bench, logic_reset | Icarus, no corner |
 | trim_flow (command) | flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | OpenROAD flow and OpenSTA, no analog corner |
 
@@ -259,6 +264,52 @@ Design failures met on the way, with their causes and fixes, are in doc/design_n
 `model/chatrim_model.py` holds the model's equations: the open loop with its dominant pole, the non-dominant complex pair of the current buffer, the mirror side's doublet, a second doublet above it and a right-half-plane zero near 200 MHz, the loop gain in the same form, the closed-loop step T/(1 + T) and its 0.1 % settling time, slew from the tail, fold and load currents, gain error from the loop gain and from the divider's ratio and its mismatch, noise as a white level and a 1/f corner, and the offset from the devices' areas and the kit's mismatch coefficients through the gm ratios of the folded stage. The trim part of the model runs the search on 200,000 drawn parts with the DAC's own atom mismatch and adds the half LSB of mission mode.
 
 The command bench `model` (model/model_bench.py) takes the model's parameters at each corner from its own block runs on the netlist that signoff hands it, with the core extracted: device operating points read through the flattened core netlist, the open loop at three inputs, the loop gain, .noise, and the offset at the four end codes. It fits the open loop and the loop gain, each in the open loop's form, closes the fitted loop gain, runs its own transistor step, and prints the model's figures beside the transistors' settle time. The feedback factor beta0 is the ratio of the two runs at DC. The design notes (Right-half-plane zero, Model of the loop) give the cause of the right-half-plane zero and why the loop gain is fitted directly rather than as the product of the open loop and a fitted feedback factor.
+
+## Views
+
+The chip team gets chatrim in the views below. Each is built from one source and checked by a row of signoff/chatrim.toml or by its own configuration.
+
+| View | File | Built by | Checked by |
+|---|---|---|---|
+| SPICE subcircuit | spice/chatrim.spice and the blocks it instantiates | hand-written | every row of signoff/chatrim.toml, with every block extracted |
+| Layout and LEF | build/gds/chatrim_amp.gds, build/lef/chatrim_amp.lef | `make layout` (layout/chatrim_amp.py, layout/lef.py) | signoff/chatrim_amp.toml (DRC, LVS, LEF, amp_phase_margin) |
+| Verilog-A model | views/chatrim_va.va and one card a corner, views/cards/chatrim_va_CORNER.mod | `make views` compiles it with OpenVAF into build/views/chatrim_va.osdi; `make cards RUN="..."` writes the cards | vamodel_crossover_error, vamodel_pm_error, vamodel_settle_error, vamodel_slope_error, vamodel_noise_error, vamodel_pd_error, vamodel_code_mismatches |
+| xschem symbols | views/xschem/chatrim.sym and chatrim_va.sym, with the testbenches tb_chatrim.sch and tb_chatrim_va.sch | `make views` netlists each testbench with xschem into build/views/xschem | xschem_chatrim_error, xschem_chatrim_va_error |
+| Python model | model/chatrim_model.py | fitted at every corner by the model bench | model_settling, model_ugf_error, model_posttrim_yield |
+| RTL | rtl/chatrim_trim.sv | `make rtl` (Icarus), `make flow` (OpenROAD) | logic_bench, logic_reset, flow_violations, flow_setup_slow, flow_hold_slow |
+
+The Verilog-A module chatrim_va has chatrim's fourteen pins in the same order and a name of its own, since ngspice keeps only the first of two subcircuits of one name. It is used in ngspice as below, with its parameters on the card and none on the instance line.
+
+```
+.include views/cards/chatrim_va_tt.mod
+N1 vdd vss ibias pd inp out trim_en code5 code4 code3 code2 code1 code0 det chatrim_va_tt
+.control
+pre_osdi build/views/chatrim_va.osdi
+...
+.endc
+```
+
+The module holds the open loop of the model bench's fit (dominant pole, the mirror's and a far doublet, the current buffer's pair and the right-half-plane zero), and the network that closes it: the divider's legs as measured on the extracted divider, Cf, the mission switch into the pair's gate, and the coupling of inp to the pair's other gate and to vss. The five capacitances and the switch are fitted to the transistors' closed loop at the pins, their input and their loop gain, because the pins' closed loop is not the open loop closed through the loop gain alone (design notes, Feedback network of the Verilog-A view). The view slews at two limits set so that its full-scale step rises and falls at the transistors' slopes. It also carries trim mode (inm taken to inp, the loop open, det a smooth threshold of out), the sign-magnitude code with the half LSB in mission mode, the input offset as the card's offset, the output rails measured in trim mode, power-down with out held through 3 kOhm and the supply at its power-down figure, the wake-up as one time constant, the ibias pin as a square-law input whose current scales the slew and the gain-bandwidth, and white and 1/f input noise. Every mode and code pin acts through a tanh of its voltage, since OpenVAF compiles continuous-time code only. The supply current is a fixed figure at out 0.5 V that scales with ibias, and the output drives any load through 1 Ohm, so a load other than 2 pF does not slow the view as it slows the transistors.
+
+The symbol views/xschem/chatrim.sym has the subcircuit's pins in order, and its netlist line instantiates chatrim with the project's SPICE files included. views/xschem/chatrim_va.sym writes the OSDI instance with `model=chatrim_va_tt`, which another corner's card replaces. The testbenches tb_chatrim.sch and tb_chatrim_va.sch place each view at 1.2 V with the kit's cap_cmim as the 2 pF load, the 10 uA reference as a PMOS mirror and inp at 0.125 V through 1 kOhm. `make views` netlists each with xschem in batch into build/views/xschem, and signoff runs each deck at tt as a bench of its own, with the extracted blocks in place of the SPICE files: out lies 0.81 mV below 4 x inp on both (run of 881b08f). `make views-xschem-run` runs the two decks by hand on the schematic netlists.
+
+A card is generated by views/make_cards.py from the model bench's figures of a signoff run, and refused when the fitted loop's crossover, phase margin or UGF misses the transistors' by more than the check allows. After a circuit change, `signoff run signoff/chatrim.toml` fails the view's rows until `make cards RUN="signoff run signoff/chatrim.toml on commit X"` is run and the cards are committed.
+
+The model bench runs the committed card of its corner through the loop, step and full-step benches, and at tt through the noise, pd_current and wake benches, reading only the pins. The bench vamodel_codes runs the function sequence, with the trim logic in co-simulation, on the transistors and on the view for five mismatch samples at tt. The view's card then carries each sample's pre-trim offset and divider ratio, both measured by the transistors in the same bench. Each cell below gives the view, the transistors and the difference, which the rows hold within 10 %, 3 deg, 10 % and 10 %.
+
+| Corner | Loop crossover (MHz) | Phase margin (deg) | 0.1 % settling (ns) | Slopes, rising and falling (V/us) |
+|---|---|---|---|---|
+| tt | 20.85 / 20.81 (0.18 %) | 75.18 / 75.51 (0.33) | 58.13 / 54.9 (5.88 %) | 30.87, 29.83 / 31.04, 29.92 (0.55 %) |
+| ss_cold | 23.7 / 23.45 (1.06 %) | 77.37 / 77.15 (0.23) | 67.34 / 63.1 (6.73 %) | 29.32, 29.02 / 29.45, 29.07 (0.45 %) |
+| ss_hot | 17.4 / 17.32 (0.47 %) | 80.09 / 80.02 (0.06) | 79.28 / 75.3 (5.28 %) | 23.38, 23.56 / 23.47, 23.73 (0.72 %) |
+| ff_cold | 25.47 / 25.6 (0.52 %) | 68.67 / 69.5 (0.83) | 30.35 / 32.3 (6.04 %) | 40.78, 41.21 / 40.98, 41.5 (0.69 %) |
+| ff_hot | 19.64 / 19.68 (0.22 %) | 71.4 / 71.99 (0.59) | 38.28 / 40.7 (5.94 %) | 33.92, 33.4 / 34.23, 33.57 (0.88 %) |
+| sf_cold | 23.33 / 23.1 (0.97 %) | 76.47 / 76.37 (0.10) | 66.14 / 61.9 (6.86 %) | 29.73, 29.15 / 29.89, 29.17 (0.54 %) |
+| sf_hot | 17.45 / 17.37 (0.47 %) | 79.27 / 79.29 (0.02) | 77.48 / 73.5 (5.42 %) | 23.88, 24.21 / 23.94, 24.35 (0.57 %) |
+| fs_cold | 23.66 / 23.42 (1.03 %) | 77.01 / 76.82 (0.19) | 66.95 / 62.7 (6.77 %) | 29.73, 29.03 / 29.8, 28.99 (0.24 %) |
+| fs_hot | 17.48 / 17.4 (0.46 %) | 79.73 / 79.7 (0.03) | 78.48 / 74.5 (5.34 %) | 23.73, 24.26 / 23.78, 24.54 (1.16 %) |
+
+At tt the view's input noise at 1 MHz is 9.832 nV/rtHz against the transistors' 9.829 (0.03 %), its power-down current 0.0148 uA against 0.0147 uA (0.6 %), and its wake-up 0.578 us against 0.579 us (0.2 %). On the five samples the fused codes are equal (+0 or -0) and the output errors agree within 0.074 mV. The function sequence takes 40.7 to 54.5 s of CPU on the transistors and 2.6 to 4.0 s on the view, a ratio of 11.5 to 17.3 over the samples. The figures are from `signoff run signoff/chatrim.toml` on commit 881b08f, which ends in SIGNOFF PASS with the planted fault tests/faults/va_code_sign_swapped.patch caught by vamodel_code_mismatches.
 
 ## Trim logic verification
 
