@@ -268,7 +268,7 @@ The sixth review read the plan for the Verilog-A view and the xschem symbols aga
      - A check that fits its own cards cannot fail on the fitted figures.
      - medium
      - The bench loads the committed card of its corner and compares it with the transistors of the same run. A circuit change that moves a figure past its tolerance fails until ``make cards`` is run and the cards are committed.
-     - model bench and vamodel_codes on the committed cards (generated from the run of ea4daa8 and checked on the run of 881b08f): vamodel_noise_error 0.03 %, vamodel_pd_error 0.62 %, vamodel_code_mismatches 0 on five samples at tt. The planted fault tests/faults/va_code_sign_swapped.patch, a sign of the code read the wrong way in a copy of the view, fails vamodel_code_mismatches.
+     - model bench and vamodel_codes on the committed cards (generated from the run of 881b08f): vamodel_noise_error 0.03 %, vamodel_pd_error 0.62 %, vamodel_code_mismatches 0 on five samples at tt. The planted fault tests/faults/va_code_sign_swapped.patch, a sign of the code read the wrong way in a copy of the view, fails vamodel_code_mismatches.
    * - V5
      - Two views under one name collapse into one: ngspice keeps the first subcircuit named chatrim, xschem expands one symbol once, and a deck that probes inside an OSDI device stops.
      - medium

@@ -384,15 +384,20 @@ def edge_slopes(folder):
 
 
 def power_down(folder):
-    """Supply current in power-down (A) and the wake time (s), worst of the two inputs, as their benches read them."""
+    """Supply current in power-down (A) and the wake time (s), as their benches read them."""
     table = measure.read_table(os.path.join(folder, "pd_current"), ["time", "supply", "v(vdd)", "v(pd)"])
     current = measure.pd_supply_current(table["time"], table["supply"], table["v(vdd)"], table["v(pd)"], *PD_WINDOW)
+    return current, wake_time(folder)
+
+
+def wake_time(folder):
+    """Wake time (s) of the wake bench's run, worst of its two inputs."""
     times = []
     for run in WAKE_RUNS:
         table = measure.read_table(os.path.join(folder, f"wake_{run}"), ["time", "v(out)", "v(pd)", "v(vdd)"])
         times.append(measure.wake_time(table["time"], table["v(out)"], table["v(pd)"], table["v(vdd)"],
                                        WAKE_FRACTION))
-    return current, max(times)
+    return max(times)
 
 
 def card_figures(middle, loop_gain, pins, legs, rails, supply, codes, detector, noise, slopes):
@@ -400,7 +405,7 @@ def card_figures(middle, loop_gain, pins, legs, rails, supply, codes, detector, 
     freq = middle["frequency"]
     gain = measure.complex_column(middle, "gain")
     loop, _, _ = open_loop_fit(middle)
-    _, crossover = measure.phase_margin(freq, loop_gain)
+    pm, crossover = measure.phase_margin(freq, loop_gain)
     upper, lower = legs["divider_upper"], legs["divider_lower"]
     pins_freq, closed, into = pins
     if not np.allclose(pins_freq, freq):
@@ -410,7 +415,6 @@ def card_figures(middle, loop_gain, pins, legs, rails, supply, codes, detector, 
                                           NETWORK_SPAN * crossover)
     params = dict(network, rtop=upper, rbot=lower)
     card_pm, card_crossover = measure.phase_margin(freq, vamodel.network(freq, fitted, params)[2])
-    pm, _ = measure.phase_margin(freq, loop_gain)
     offset, range_pos, range_neg, _ = measure.pretrim(*(codes[name] for name in PRETRIM_FIGURES))
     white, corner = model.fit_noise(noise["frequency"], noise["inoise_spectrum"])
     hz = lambda value: value / 2 / math.pi
@@ -456,8 +460,7 @@ def view_figures(folder, header, corner, transistors):
     name, params = vamodel.read_card(card)
     if name != vamodel.model_name(corner):
         raise BenchError(f"{card}: the card is named {name}, not {vamodel.model_name(corner)}")
-    if not os.path.isfile(vamodel.OSDI):
-        raise BenchError(f"{vamodel.OSDI}: missing, make views compiles it")
+    vamodel.compiled()
     views = os.path.join(folder, "view")
     prepare(views)
 
@@ -469,7 +472,7 @@ def view_figures(folder, header, corner, transistors):
     card_closed, _, card_loop = vamodel.network(freq, vamodel.open_loop(freq, params), params)
     view_pm, view_crossover = measure.phase_margin(freq, card_loop)
     pm, crossover = measure.phase_margin(*transistors["loop"])
-    band = freq <= 5 * crossover
+    band = freq <= NETWORK_SPAN * crossover
     pins_misfit = float(np.max(np.abs(closed[band] / card_closed[band] - 1)))
     run_view("step", "benches", "step.sp")
     view_settle = step_settle(views)

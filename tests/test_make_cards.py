@@ -17,8 +17,11 @@ FIGURES.update({
 })
 
 
+LIMITS = [10.0, 3.0, 10.0]
+
+
 def test_a_fit_within_the_tolerances_is_taken():
-    assert make_cards.refusal(FIGURES) is None
+    assert make_cards.refusal(FIGURES, LIMITS) is None
 
 
 @pytest.mark.parametrize("changes, words", [
@@ -29,7 +32,7 @@ def test_a_fit_within_the_tolerances_is_taken():
     ({"ugf_mhz": 261.0}, "UGF"),
 ])
 def test_a_fit_outside_a_tolerance_is_refused(changes, words):
-    assert words in make_cards.refusal(dict(FIGURES, **changes))
+    assert words in make_cards.refusal(dict(FIGURES, **changes), LIMITS)
 
 
 def test_parameters_take_the_module_units():
@@ -54,10 +57,20 @@ def test_missing_figure_fails(tmp_path):
         make_cards.read_log(str(tmp_path / "none.log"))
 
 
-def test_corner_supply_from_the_header(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* run at ss_hot\n.temp 85\n.param vdd=1.08\n")
-    assert make_cards.corner_vdd(str(header)) == pytest.approx(1.08)
-    header.write_text("* run at ss_hot\n.temp 85\n")
+def test_tolerances_are_the_rows_of_the_configuration():
+    assert make_cards.tolerances() == LIMITS
+
+
+@pytest.mark.parametrize("text", [
+    '[[spec]]\nname = "vamodel_crossover_error"\nmax = 10\n',
+    '[[spec]]\nname = "vamodel_crossover_error"\nmax = 10\n[[spec]]\nname = "vamodel_pm_error"\nmin = 3\n'
+    '[[spec]]\nname = "model_ugf_error"\nmax = 10\n',
+    "[[spec]\nname =",
+])
+def test_tolerances_of_a_short_or_garbled_configuration_fail(tmp_path, text):
+    config = tmp_path / "chatrim.toml"
+    config.write_text(text)
     with pytest.raises(make_cards.CardError):
-        make_cards.corner_vdd(str(header))
+        make_cards.tolerances(str(config))
+    with pytest.raises(make_cards.CardError):
+        make_cards.tolerances(str(tmp_path / "none.toml"))

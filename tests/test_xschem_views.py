@@ -147,11 +147,11 @@ def test_log_whose_error_disagrees_with_out_fails(tmp_path, error):
 @pytest.mark.parametrize("text, message", [
     ("Error on line 9\nUnable to find definition of model chatrim_va_tt\nout = 0.5\nerror_mv = 0\n", "ngspice says"),
     (LOG.format(out="0.499192", error="-0.808") + "Error: incomplete or empty netlist\n", "ngspice says"),
-    (LOG.format(out="0.499192", error="nan"), "unparsed"),
-    (LOG.format(out="0.499192", error="-0.8o8"), "unparsed"),
-    (LOG.format(out="", error="-0.808"), "unparsed"),
-    ("out = 0.499192\n", "no error_mv"),
-    ("", "no out"),
+    (LOG.format(out="0.499192", error="nan"), "not finite"),
+    (LOG.format(out="0.499192", error="-0.8o8"), "not a number"),
+    (LOG.format(out="", error="-0.808"), "not a number"),
+    ("out = 0.499192\n", "no value for error_mv"),
+    ("", "no value for out"),
     (LOG.format(out="0.499192", error="-0.808") + "error_mv = -0.808\n", "twice"),
 ])
 def test_garbled_log_fails(tmp_path, text, message):

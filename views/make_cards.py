@@ -1,25 +1,28 @@
 #!/usr/bin/env python3
 """Model cards of chatrim_va, one a corner, from the model bench's fits in a signoff run.
 
-A corner whose fitted loop misses the transistors' crossover or phase margin by more than the
-check allows is refused, and no card is written for it. The two slew rates and the wake time
-constant are then set by running the view on plain decks until its slopes and wake time meet
-the transistors'.
+A corner whose fitted loop misses the transistors' crossover, phase margin or UGF by more than the
+rows of signoff/chatrim.toml allow is refused, and no card is written for it. The two slew rates and
+the wake time constant are then set by running the view through the full-step and wake benches, on
+the corner's header, until its slopes and wake time meet the transistors'.
 """
 
 import argparse
 import math
 import os
-import subprocess
 import sys
-
-import numpy as np
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path[:0] = [os.path.join(ROOT, "benches"), os.path.join(ROOT, "views")]
+sys.path[:0] = [os.path.join(ROOT, "benches"), os.path.join(ROOT, "model"), os.path.join(ROOT, "views")]
 
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 import vamodel  # noqa: E402
+
+CONFIG = os.path.join(ROOT, "signoff", "chatrim.toml")
+# the rows whose bounds a card's fit must meet: crossover, phase margin, UGF
+TOLERANCES = ("vamodel_crossover_error", "vamodel_pm_error", "model_ugf_error")
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
 CARD_FIGURES = [
@@ -43,51 +46,6 @@ ROUNDS = 8
 CLOSE = 0.01
 LIMIT = 4
 
-SLOPE_DECK = """chatrim_va full-scale step for the slew calibration
-.include {card}
-vdd vdd 0 {vdd}
-iref vdd ibias 10u
-vsrc src 0 pwl(0 0.05 0.2u 0.05 0.201u 0.2 0.7u 0.2 0.701u 0.05)
-rsrc src inp 1k
-cload out 0 2p
-ndut vdd 0 ibias 0 inp out 0 0 0 0 0 0 0 det {model}
-.control
-pre_osdi {osdi}
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-tran 0.1n 1.2u 0 0.2n
-wrdata fullstep v(out)
-.endc
-.end
-"""
-
-WAKE_DECK = """chatrim_va wake-up for the calibration of its time constant
-.include {card}
-.param vin=0.05
-vdd vdd 0 {vdd}
-vpd pd 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
-rref vdd ibias {rref}
-vsrc src 0 {{vin}}
-rsrc src inp 1k
-cload out 0 2p
-ndut vdd 0 ibias pd inp out 0 0 0 0 0 0 0 det {model}
-.control
-pre_osdi {osdi}
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-foreach level 50mv 200mv
-  alterparam vin=$level
-  reset
-  tran 1n 22u 0 5n
-  wrdata wake_$level v(out) v(pd) v(vdd)
-end
-.endc
-.end
-"""
-
-
 class CardError(Exception):
     pass
 
@@ -106,18 +64,32 @@ def read_one(path, name):
         raise CardError(str(error)) from None
 
 
-def refusal(figures):
+def tolerances(config=CONFIG):
+    """The bounds of the crossover, phase margin and UGF rows, as the check applies them."""
+    try:
+        with open(config, "rb") as handle:
+            rows = {row.get("name"): row for row in tomllib.load(handle).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CardError(f"{config}: {error}") from None
+    missing = [name for name in TOLERANCES if not isinstance(rows.get(name, {}).get("max"), (int, float))]
+    if missing:
+        raise CardError(f"{config}: no bound for {', '.join(missing)}")
+    return [float(rows[name]["max"]) for name in TOLERANCES]
+
+
+def refusal(figures, limits):
     """Why a corner's fit may not become a card, or None."""
+    crossover_pct, margin_deg, ugf_pct = limits
     crossover = vamodel.error_pct(figures["card_crossover_mhz"], figures["transistor_crossover_mhz"])
     margin = abs(figures["card_pm_deg"] - figures["transistor_pm_deg"])
     ugf = vamodel.error_pct(figures["ugf_mhz"], figures["transistor_ugf_mhz"])
     reasons = []
-    if not crossover <= vamodel.CROSSOVER_PCT:
+    if not crossover <= crossover_pct:
         reasons.append(f"crossover {figures['card_crossover_mhz']:.4g} MHz against "
                        f"{figures['transistor_crossover_mhz']:.4g} ({crossover:.3g} %)")
-    if not margin <= vamodel.PM_DEG:
+    if not margin <= margin_deg:
         reasons.append(f"phase margin {figures['card_pm_deg']:.4g} deg against {figures['transistor_pm_deg']:.4g}")
-    if not ugf <= vamodel.CROSSOVER_PCT:
+    if not ugf <= ugf_pct:
         reasons.append(f"UGF {figures['ugf_mhz']:.4g} MHz against {figures['transistor_ugf_mhz']:.4g} ({ugf:.3g} %)")
     return "; ".join(reasons) or None
 
@@ -163,37 +135,13 @@ def parameters(figures, pd_current_ua, wake_us):
     }
 
 
-def simulate(folder, name, text):
-    deck = os.path.join(folder, name + ".sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, name + ".log"), "w") as log:
-        status = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if status != 0:
-        raise CardError(f"ngspice failed on {deck}")
+def view_run(folder, header, card, model, bench):
+    """One of the transistors' benches run on the view."""
+    deck = vamodel.model_deck(model_bench.read(ROOT, "benches", bench + ".sp"), model)
+    model_bench.run_deck(folder, bench, deck, header, card)
 
 
-def view_slopes(folder, card, model, vdd):
-    simulate(folder, "fullstep", SLOPE_DECK.format(card=card, model=model, vdd=vdd, osdi=vamodel.OSDI))
-    table = measure.read_table(os.path.join(folder, "fullstep"), ["time", "v(out)"])
-    rise = measure.edge_slope(table["time"], table["v(out)"], 0.2e-6, 0.7e-6)
-    fall = -measure.edge_slope(table["time"], table["v(out)"], 0.7e-6, 1.2e-6)
-    return rise, fall
-
-
-def view_wake(folder, card, model, vdd, vbias):
-    rref = (vdd - vbias) / REFERENCE
-    simulate(folder, "wake", WAKE_DECK.format(card=card, model=model, vdd=vdd, rref=rref, osdi=vamodel.OSDI))
-    times = []
-    for run in ("50mv", "200mv"):
-        table = measure.read_table(os.path.join(folder, f"wake_{run}"), ["time", "v(out)", "v(pd)", "v(vdd)"])
-        times.append(measure.wake_time(table["time"], table["v(out)"], table["v(pd)"], table["v(vdd)"],
-                                       WAKE_FRACTION))
-    return max(times)
-
-
-def calibrate(folder, corner, params, vdd, slopes, wake):
+def calibrate(folder, corner, params, header, slopes, wake):
     """Slews and wake time constant moved by secant steps until the view meets the transistors' figures."""
     model = vamodel.model_name(corner)
     card = os.path.join(folder, "card.mod")
@@ -204,8 +152,9 @@ def calibrate(folder, corner, params, vdd, slopes, wake):
     for _ in range(ROUNDS):
         with open(card, "w") as handle:
             handle.write(vamodel.card_text(model, params, ["calibration"]))
-        rise, fall = view_slopes(folder, card, model, vdd)
-        reached = [rise, fall, view_wake(folder, card, model, vdd, params["vbias"])]
+        view_run(folder, header, card, model, "fullstep")
+        view_run(folder, header, card, model, "wake")
+        reached = list(model_bench.edge_slopes(folder)) + [model_bench.wake_time(folder)]
         if all(abs(value / target - 1) <= CLOSE for value, target in zip(reached, targets)):
             return params, reached
         history.append(([params[name] for name in names], reached))
@@ -222,16 +171,6 @@ def calibrate(folder, corner, params, vdd, slopes, wake):
                     f"{targets[0]:.4g}, {targets[1]:.4g} V/s and {targets[2]:.4g} s)")
 
 
-def corner_vdd(header):
-    """The supply of a corner, from its run header's .param vdd line."""
-    with open(header) as handle:
-        for line in handle:
-            words = line.replace("=", " ").split()
-            if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
-                return float(words[2])
-    raise CardError(f"{header}: no .param vdd")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=os.path.join(ROOT, "build", "signoff", "chatrim"),
@@ -240,27 +179,27 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--out", default=vamodel.CARDS)
     args = parser.parse_args(argv)
-    spec = os.path.join(args.runs, "spec")
+    spec = os.path.join(os.path.abspath(args.runs), "spec")
     work = os.path.join(ROOT, "build", "views", "cards")
     refused = []
     try:
-        if not os.path.isfile(vamodel.OSDI):
-            raise CardError(f"{vamodel.OSDI}: missing, make views compiles it")
+        vamodel.compiled()
+        limits = tolerances()
         for corner in args.corners.split(","):
             folder = os.path.join(spec, "model", corner)
             figures = read_log(os.path.join(folder, "command.log"))
-            reason = refusal(figures)
+            reason = refusal(figures, limits)
             if reason:
                 refused.append(f"{corner}: {reason}")
                 continue
             pd_current = read_one(os.path.join(spec, "pd_current", corner, "post.log"), "pd_current_ua")
             wake = read_one(os.path.join(spec, "wake", corner, "post.log"), "wake_us")
-            vdd = corner_vdd(os.path.join(folder, "header.spice"))
             params = parameters(figures, pd_current, wake)
             slopes = (figures["card_slope_rise_v_us"] * 1e6, figures["card_slope_fall_v_us"] * 1e6)
             scratch = os.path.join(work, corner)
-            os.makedirs(scratch, exist_ok=True)
-            params, reached = calibrate(scratch, corner, params, vdd, slopes, wake * 1e-6)
+            model_bench.prepare(scratch)
+            params, reached = calibrate(scratch, corner, params, os.path.join(folder, "header.spice"), slopes,
+                                        wake * 1e-6)
             comments = [
                 f"generated by views/make_cards.py from {args.run}, do not edit",
                 f"corner {corner}: loop crossover {figures['card_crossover_mhz']:.4g} MHz and phase margin "
@@ -273,7 +212,7 @@ def main(argv=None):
             with open(path, "w") as handle:
                 handle.write(vamodel.card_text(vamodel.model_name(corner), params, comments))
             print(f"{corner}: {path}")
-    except (CardError, vamodel.ViewError, measure.MeasureError) as error:
+    except (CardError, vamodel.ViewError, measure.MeasureError, model_bench.BenchError) as error:
         print(f"make_cards: {error}", file=sys.stderr)
         return 1
     for line in refused:

@@ -12,15 +12,18 @@ CARDS = os.path.join(ROOT, "views", "cards")
 MODULE = "chatrim_va"
 CELL = "chatrim"
 
-# the check's tolerances, also the generator's
-CROSSOVER_PCT = 10.0
-PM_DEG = 3.0
-
 CHATRIM_INCLUDE = re.compile(r"^\.include\s+\$ROOT/spice/chatrim(_amp)?\.spice\s*$", re.IGNORECASE)
 
 
 class ViewError(Exception):
     pass
+
+
+def compiled():
+    """The view's OSDI object, which make views compiles."""
+    if not os.path.isfile(OSDI):
+        raise ViewError(f"{OSDI}: missing, make views compiles it")
+    return OSDI
 
 
 # cards

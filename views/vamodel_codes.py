@@ -4,21 +4,21 @@ trim logic in the loop, compared by the fused code, the output errors and the CP
 
 import math
 import os
-import re
 import resource
 import sys
+from pathlib import Path
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path[:0] = [os.path.join(ROOT, "benches"), os.path.join(ROOT, "model"), os.path.join(ROOT, "views")]
+sys.path[:0] = [os.path.join(ROOT, "benches"), os.path.join(ROOT, "model"), os.path.join(ROOT, "views"),
+                os.path.join(ROOT, "production")]
 
 import measure  # noqa: E402
+import tester  # noqa: E402
 import vamodel  # noqa: E402
-from model_bench import PRETRIM_FIGURES, BenchError, command_arguments, prepare, run_deck  # noqa: E402
+from model_bench import PRETRIM_FIGURES, BenchError, command_arguments, emit_all, prepare, run_deck  # noqa: E402
 
 PRETRIM = os.path.join(ROOT, "benches", "pretrim.sp")
 FUNCTION = os.path.join(ROOT, "benches", "function.sp")
-LOGIC_INCLUDE = "$ROOT/benches/lib/trim_logic.spice"
-LOGIC_IMAGE = "trim_image.vvp"
 WHEN = 264.9e-6
 POINTS = [(264.9e-6, 0.125), (279.9e-6, 0.05), (294.9e-6, 0.2)]
 GAIN = 4.0
@@ -64,24 +64,12 @@ def divider_legs(total, ratio):
 # decks
 
 def inline_logic(text, folder):
-    """The deck with the trim logic library written into it, its co-simulation image linked into folder.
-
-    ngspice lowers the case of a path in sim_args, so the image is reached through a lower-case link.
-    """
-    if text.count(f".include {LOGIC_INCLUDE}") != 1:
-        raise BenchError(f"the deck does not include {LOGIC_INCLUDE} once")
-    library = open(LOGIC_INCLUDE.replace("$ROOT", ROOT)).read()
-    paths = re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', library)
-    if len(paths) != 1:
-        raise BenchError(f"{LOGIC_INCLUDE}: expected one sim_args image, found {len(paths)}")
-    image = paths[0].replace("$ROOT", ROOT)
-    if not os.path.isfile(image):
-        raise BenchError(f"{image} is missing: run make rtl")
-    link = os.path.join(folder, LOGIC_IMAGE)
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(image, link)
-    return text.replace(f".include {LOGIC_INCLUDE}", library.replace(paths[0], "./" + LOGIC_IMAGE).rstrip("\n"))
+    """The deck with the trim logic library written into it, its co-simulation image linked into folder,
+    since run_deck gives $ROOT only to the deck itself."""
+    include = f".include $ROOT/{tester.TRIM_LOGIC}"
+    if text.count(include) != 1:
+        raise BenchError(f"the deck does not include {tester.TRIM_LOGIC} once")
+    return text.replace(include, tester.logic_text(tester.TRIM_LOGIC, Path(folder)).rstrip("\n"))
 
 
 # runs
@@ -104,9 +92,10 @@ def function_results(folder, vdd):
 
 def run(folder, header, netlist, corner, vdd):
     card_path = vamodel.card_path(corner)
-    for path in (card_path, vamodel.OSDI, header, netlist):
+    vamodel.compiled()
+    for path in (card_path, header, netlist):
         if not os.path.isfile(path):
-            raise BenchError(f"{path}: missing" + (" (make views)" if path == vamodel.OSDI else ""))
+            raise BenchError(f"{path}: missing")
     model_folder = os.path.join(folder, "model")
     prepare(folder)
     prepare(model_folder)
@@ -136,32 +125,27 @@ def run(folder, header, netlist, corner, vdd):
     difference_mv = error_difference(model_errors, transistor_errors) * 1e3
     worst = lambda errors: max(abs(error) for error in errors) * 1e3
     return [
-        ("offset_mv", offset_mv, "{:.4g}"),
-        ("code_transistors", transistor_code, "{:g}"),
-        ("code_model", model_code, "{:g}"),
-        ("code_distance", distance, "{:g}"),
-        ("code_mismatches", mismatched(distance, difference_mv), "{:d}"),
-        ("error_mv_transistors", worst(transistor_errors), "{:.4g}"),
-        ("error_mv_model", worst(model_errors), "{:.4g}"),
-        ("error_diff_mv", difference_mv, "{:.4g}"),
-        ("cpu_transistors_s", transistor_cpu, "{:.4g}"),
-        ("cpu_model_s", model_cpu, "{:.4g}"),
-        ("cpu_ratio", transistor_cpu / model_cpu, "{:.4g}"),
+        ("offset_mv", offset_mv, 4),
+        ("code_transistors", transistor_code, 2),
+        ("code_model", model_code, 2),
+        ("code_distance", distance, 2),
+        ("code_mismatches", mismatched(distance, difference_mv), 1),
+        ("error_mv_transistors", worst(transistor_errors), 4),
+        ("error_mv_model", worst(model_errors), 4),
+        ("error_diff_mv", difference_mv, 4),
+        ("cpu_transistors_s", transistor_cpu, 4),
+        ("cpu_model_s", model_cpu, 4),
+        ("cpu_ratio", transistor_cpu / model_cpu, 4),
     ]
 
 
 def main(argv=None):
     try:
         args = command_arguments(argv, __doc__)
-        figures = run(args.folder, args.header, args.netlist, args.corner, args.vdd)
-    except (BenchError, measure.MeasureError, vamodel.ViewError, OSError) as error:
+        emit_all(run(args.folder, args.header, args.netlist, args.corner, args.vdd))
+    except (BenchError, measure.MeasureError, vamodel.ViewError, tester.TesterError, OSError) as error:
         print(f"vamodel_codes: {error}", file=sys.stderr)
         return 1
-    for name, value, form in figures:
-        if not math.isfinite(value):
-            print(f"vamodel_codes: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {form.format(value)}")
     return 0
 
 

@@ -3,7 +3,10 @@ import os
 import re
 import sys
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "benches"))
+
+import measure  # noqa: E402
+
 PORTS = 14
 TROUBLE = re.compile(r"error|could not|unable|unknown|fatal|abort|interrupted|no simulations", re.IGNORECASE)
 
@@ -78,20 +81,13 @@ def check_deck(path):
 def read_log(path):
     if not os.path.isfile(path):
         raise DeckError(f"{path}: no log")
-    figures = {}
     for line in open(path).read().splitlines():
-        match = re.fullmatch(rf"(out|error_mv) = ({NUMBER})", line.strip())
-        if match:
-            if match.group(1) in figures:
-                raise DeckError(f"{path}: {match.group(1)} printed twice")
-            figures[match.group(1)] = float(match.group(2))
-        elif re.match(r"(out|error_mv) =", line.strip()):
-            raise DeckError(f"{path}: unparsed line: {line.strip()}")
-        elif TROUBLE.search(line):
+        if TROUBLE.search(line) and not re.match(r"(out|error_mv) =", line.strip()):
             raise DeckError(f"{path}: ngspice says: {line.strip()}")
-    for name in ("out", "error_mv"):
-        if name not in figures:
-            raise DeckError(f"{path}: no {name} printed")
+    try:
+        figures = measure.read_figures(path, ["out", "error_mv"])
+    except measure.MeasureError as error:
+        raise DeckError(str(error)) from None
     if abs(figures["error_mv"] - 1000 * (figures["out"] - 0.5)) > 0.01:
         raise DeckError(f"{path}: error_mv {figures['error_mv']} does not match out {figures['out']}")
     return figures
