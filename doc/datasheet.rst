@@ -108,7 +108,7 @@ The model's UGF is read at inp 0.125 V, and so is the transistors' beside it, th
 Verilog-A view
 --------------
 
-The Verilog-A view chatrim_va (views/chatrim_va.va) and its cards are checked against the transistors of the same run at every corner by the model bench, which runs the committed card of its corner through the loop, step and full-step benches and, at tt, through the noise, pd_current and wake benches, reading only the pins. The view's loop gain is that of its card's open loop and network, whose closed loop agrees with the view's own at the pins within 0.29 % up to five times the crossover. The figures below are from ``signoff run signoff/chatrim.toml`` on commit 881b08f.
+The Verilog-A view chatrim_va (views/chatrim_va.va) and its cards are checked against the transistors of the same run at every corner by the model bench, which runs the committed card of its corner through the loop, step and full-step benches and, at tt, through the noise, pd_current and wake benches, reading only the pins. The view's loop gain is that of its card's open loop and network, whose closed loop agrees with the view's own at the pins within 0.29 % up to five times the crossover. The figures below are from ``signoff run signoff/chatrim.toml`` on commit 39b4157, inside ``.ci/run`` on a fresh clone.
 
 .. include:: datasheet_views.rst
 

@@ -238,7 +238,7 @@ The fifth review read the circuit and its benches on commit af77143, with the co
 Review of the views
 -------------------
 
-The sixth review read the plan for the Verilog-A view and the xschem symbols against the specification, the netlists, benches and model of commit af77143 and the model bench's fits at tt, with short runs of OpenVAF, ngspice and xschem and no transistor simulation. Figures in this table are from ``signoff run signoff/chatrim.toml`` on commit 881b08f, every block drawn and extracted, with the committed cards of that commit.
+The sixth review read the plan for the Verilog-A view and the xschem symbols against the specification, the netlists, benches and model of commit af77143 and the model bench's fits at tt, with short runs of OpenVAF, ngspice and xschem and no transistor simulation. Figures in this table are from ``signoff run signoff/chatrim.toml`` on commit 39b4157, inside ``.ci/run`` on a fresh clone, every block drawn and extracted, with the committed cards of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +263,7 @@ The sixth review read the plan for the Verilog-A view and the xschem symbols aga
      - Slewing from the tail current into Cc gives twice the transistors' slope, so a full-scale step would run about 0.3 V ahead after 10 ns.
      - medium
      - The view slews at two limits, rising and falling, which the generator sets by running the view until its full-scale step meets the transistors' 20 to 80 % slopes of the model bench's own run.
-     - model bench at every corner: vamodel_slope_error 1.16 % at fs_hot, both edges.
+     - model bench at every corner: vamodel_slope_error 0.88 % at sf_hot, both edges.
    * - V4
      - A check that fits its own cards cannot fail on the fitted figures.
      - medium
